@@ -1,0 +1,57 @@
+PDK ?= sky130A
+PYTHON ?= python3
+VENV := build/venv
+BIN := $(VENV)/bin
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+RECORD := design/sizing.json
+
+.PHONY: all netlist layout test signoff device-caps clean
+
+all: netlist layout
+
+$(BIN)/bazshapesizer: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet -e .[test]
+	touch $@
+
+netlist: build/xschem/nssar_ns.spice
+
+# xschem writes its preferences into HOME and stops when the folder is missing
+build/xschem/%.spice: xschem/%.sch
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p build/xschem $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl "set top_subckt 1; set lvs_netlist 1" \
+		-o build/xschem -N $*.spice $<
+	test -s $@
+
+layout: build/layout/nssar_ns.gds
+
+build/layout/sizing.tcl: $(RECORD) $(BIN)/bazshapesizer
+	mkdir -p build/layout
+	$(BIN)/bazshapesizer record $(RECORD) --out $@
+
+build/layout/nssar_ns.gds: layout/nssar_ns.tcl build/layout/sizing.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nssar_ns.tcl < /dev/null > build/layout/nssar_ns.log 2>&1 \
+		|| { tail -n 40 build/layout/nssar_ns.log; exit 1; }
+	test -s $@
+
+# switch capacitance that the record's device estimates come from
+device-caps:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p build/device_caps
+	cp design/device_caps.spice build/device_caps/
+	echo ".lib $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice tt" > build/device_caps/models.spice
+	printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > build/device_caps/.spiceinit
+	cd build/device_caps && SPICE_USERINIT_DIR=. ngspice -b device_caps.spice > device_caps.log 2>&1
+	grep -E '^(bias|plate_b_ff)' build/device_caps/device_caps.log
+
+test: $(BIN)/bazshapesizer
+	$(BIN)/python -m pytest -q
+
+signoff: all
+	signoff run signoff/nssar.toml
+
+clean:
+	rm -rf build

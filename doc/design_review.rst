@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, by three reviewers who each hunted one
+kind of failure: ordinary operation, limits and mode changes, and the budgets. Their
+findings are R1 to R8. A second reading of the plan and the specification added the cases
+C1 to C3, which were worked on paper and not simulated. Each row gives the failing case,
+its severity, the fix, and the test or run that covers it. Where that test belongs to a
+part that is not built yet, the row says so, and the part stands on the list of open items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - With b = 8, c = 48 and 2 units of c_p, the shaping gain against the unplugged array
+       averages 9.6 to 9.9 dB over 30 seeds on 1024 points, and most seeds fall below the
+       10 dB row. The unplugged quantizer is tonal and 1024 points scatter by 0.6 dB.
+     - high
+     - bC0, cC0 and their switches form the compact cell nssar_ns with cC0's top plate on
+       g, c_p is held at 1.5 units or less, the start point is b = 16 and c = 96, and gain
+       and SNDR are measured on 8192 points.
+     - The layout of nssar_ns and its extracted c_p. The shaping_gain and
+       shaping_gain_mismatch rows and the size test that reruns the loop are not built
+       yet.
+   * - R2
+     - Two signoff jobs on two cores turn 100 CPU-minutes of simulation into 50 minutes of
+       wall time, and with the build, extraction and fault copies CI runs 65 to 70 minutes.
+     - high
+     - Simulation gets at most 60 CPU-minutes. Each bench is timed once at ss_cold and
+       kept in a budget table. Layout faults name lvs and the b and c swap names
+       zero_agreement, which runs the network bench alone.
+     - The budget table beside the sign-off configuration, and the wall time that the CI
+       script prints.
+   * - R3
+     - The extracted netlist gives every MIM unit the same w and l, so a loop that reads
+       weights from the netlist text runs 30 identical mismatch samples.
+     - medium
+     - Each sample measures its weights, bC0, cC0 and the comparator offset in ngspice
+       with the sign-off's header and netlist, and the loop runs on them.
+     - Not built yet: the per-sample weight deck of the sndr bench and its test that two
+       seeds give different weights.
+   * - R4
+     - With comparator noise or a 0.2 mV offset, the codes of the loop and of a noisy
+       transistor-level run part within a few conversions, and the stored residue then
+       diverges.
+     - medium
+     - Both comparisons run without noise. In CI the loop runs in lock-step with the
+       transistor-level decisions. Outside CI a noiseless 1024-point run at tt must match
+       the loop within 0.5 dB.
+     - Not built yet: the lock-step check of the sndr bench and the recorded outside-CI
+       run.
+   * - R5
+     - A standard-threshold transmission gate for S3 reads 260 to 780 kohm near
+       mid-supply at ss, 1.62 V, -40 C, so the redistribution needs 40 ns or more.
+     - medium
+     - S3 is a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt, four times a 1 um
+       and 2 um pair, sized to settle within the 20 ns redistribution at ss_cold with the
+       top plate at mid-supply.
+     - The mid_supply case of the network bench at every corner. On the schematic at
+       ss_cold, cutting the redistribution to 8 ns moves that case's attenuation from 8.55
+       to 8.98, and 40 ns leaves it at 8.55, so the case sees an unsettled S3.
+   * - R6
+     - ``size`` wrote the schematics before ``switch`` sized the sampler, so layout and
+       schematic could carry different sampler sizes, and the sampler's junction was
+       missing from the parasitic prediction.
+     - medium
+     - ``size`` sizes the sampler with the code of ``switch`` before anything is written,
+       and one build step writes every view from the sizing record.
+     - Not built yet: the size and switch commands and their test that schematic and
+       layout carry the same sampler sizes.
+   * - R7
+     - At ff, 125 C and 1.98 V a pfet_01v8 of 1 um at L = 0.15 um leaks 224 nA, and some
+       45 such devices use the whole headroom of the power row.
+     - medium
+     - Logic and driver PMOS are drawn at L = 0.18 um or at minimum width, and the leakage
+       line comes from the device list and an off-current table.
+     - Not built yet: the power row at ff_hot.
+   * - R8
+     - cap_mim_m3_1 mismatch is 0.47 % over the square root of the area in
+       libs.tech/combined and 2.8 % in libs.ref.
+     - low
+     - The plan names the model set that sign-off loads, and ``make mc-full`` runs both
+       coefficients.
+     - Not built yet: ``make mc-full``.
+   * - C1
+     - The SNDR tone sits near 191.4 kHz, so its harmonics fall outside the 200 kHz band
+       and only weak aliases such as the 20th and 21st return into it. A 1 % error in the
+       MSB weight leaves a 9 mV square wave in phase with the signal. With a 20 kHz tone
+       its 3rd to 9th harmonics put about 1.2e-5 V^2 in band against a 1.28 V^2 signal, so
+       SNDR falls near 50 dB, while the band-edge tone still reads about 60 dB.
+     - high
+     - The sndr bench also runs a coherent tone near 20 kHz and reports the lower of the
+       two SNDR figures as sndr_db, at every corner and in every mismatch sample.
+     - Not built yet: the sndr bench. The rule stands in the open items of the sndr rows
+       and of the coherent FFT.
+   * - C2
+     - If the asynchronous loop fires the comparator two time constants after the MSB
+       switches at ss_cold, 13.5 % of the step remains, about twice an LSB at the input, and
+       a decision goes wrong. The sndr loop uses static weights, the lock-step check adopts
+       the wrong decision, g has settled by the time S4 opens, and the long transistor-level
+       run is at tt only, so no row fails.
+     - high
+     - The lock-step run, at every corner, also fails any decision that contradicts the
+       settled comparator input by more than a stated margin, and any conversion that
+       makes fewer than N decisions before its deadline.
+     - Not built yet: the lock-step check. The rule stands in its open item.
+   * - C3
+     - The sndr loop samples its input ideally. A third harmonic of the bootstrapped
+       sampler at -50 dB at ss_cold for a 60 kHz tone lands in band and caps the SNDR near
+       50 dB, yet the sndr row reads about 60 dB and only the stretch row sampler_sfdr sees
+       the sampler.
+     - high
+     - The extracted sampler's transfer error is measured at each corner, including an
+       in-band third harmonic, and applied to the loop's input samples before sndr_db is
+       computed.
+     - Not built yet: the sampler, its bench and the sndr bench. The rule stands in the
+       open items of the sampler cell and the sndr rows.

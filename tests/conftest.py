@@ -1,0 +1,16 @@
+import json
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture
+def root():
+    return ROOT
+
+
+@pytest.fixture
+def record():
+    return json.loads((ROOT / "design" / "sizing.json").read_text())

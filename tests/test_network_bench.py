@@ -1,0 +1,102 @@
+import shutil
+
+import pytest
+
+from bazshapesizer import fit, network, network_bench
+
+IDEAL_UNIT = "c{name} {top} {bottom} 34.4f"
+NEEDS_NGSPICE = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+@pytest.fixture
+def header(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text(".temp 27\n.param vdd=1.8\n")
+    return path
+
+
+@NEEDS_NGSPICE
+def test_ideal_network_gives_the_exact_answer(root, record, header, tmp_path):
+    netlist = root / "tests" / "cases" / "ideal_network.spice"
+    measured = network_bench.run(root, record, str(header), str(netlist), 1.8, tmp_path, unit=IDEAL_UNIT)
+    exact = network.predict(6, 16, 96, top=5 / 34.4, plate_a=30 / 34.4, plate_b=8 / 34.4, g=25 / 34.4)
+    for case in ("full_scale", "mid_supply"):
+        for side in "pn":
+            result = measured[case][side]
+            assert result["zero"] == pytest.approx(exact["zero"], abs=2e-4)
+            assert result["attenuation"] == pytest.approx(exact["attenuation"], rel=1e-3)
+
+
+@NEEDS_NGSPICE
+def test_missing_cell_fails(root, record, header, tmp_path):
+    netlist = tmp_path / "empty.spice"
+    netlist.write_text("* no cell here\n")
+    with pytest.raises(network_bench.BenchError, match="ngspice failed"):
+        network_bench.run(root, record, str(header), str(netlist), 1.8, tmp_path, cases=("mid_supply",),
+                          unit=IDEAL_UNIT)
+
+
+def test_missing_ngspice_fails(root, record, header, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(network_bench.BenchError, match="not on the path"):
+        network_bench.run(root, record, str(header), str(header), 1.8, tmp_path, cases=("mid_supply",))
+
+
+def test_log_without_figures_fails(record):
+    cycles = network_bench.stimulus(record, 1.8, "full_scale")
+    with pytest.raises(network_bench.BenchError, match="no value"):
+        network_bench.measure("Circuit: network bench\nNote: no measure ran\n", cycles)
+
+
+def test_garbled_figure_fails(record):
+    cycles = network_bench.stimulus(record, 1.8, "full_scale")
+    lines = [f"{column}_{side}_{index} = 1.0" for column in ("x", "residue", "after") for side in "pn"
+             for index in range(len(cycles))]
+    lines[5] = lines[5].replace("1.0", "1.0.3")
+    with pytest.raises(network_bench.BenchError, match="not a number"):
+        network_bench.measure("\n".join(lines), cycles)
+
+
+def test_flat_figures_fail_the_fit(record):
+    cycles = network_bench.stimulus(record, 1.8, "full_scale")
+    lines = [f"{column}_{side}_{index} = 1.0" for column in ("x", "residue", "after") for side in "pn"
+             for index in range(len(cycles))]
+    with pytest.raises(fit.FitError):
+        network_bench.measure("\n".join(lines), cycles)
+
+
+def test_unknown_case_fails(record):
+    with pytest.raises(network_bench.BenchError, match="no case"):
+        network_bench.stimulus(record, 1.8, "quarter_scale")
+
+
+def test_stimulus_spreads_the_residue_and_keeps_the_top_above_ground(record):
+    for case in ("full_scale", "mid_supply"):
+        cycles = network_bench.stimulus(record, 1.62, case)
+        codes = [cycle[side]["code"] for cycle in cycles for side in "pn"]
+        assert len(set(codes)) > 4
+        assert all(0 <= code <= 63 for code in codes)
+
+
+def test_mid_supply_case_puts_the_top_near_half_the_supply(record):
+    gains = network.coefficients(6, 16, 96, **network.in_units(record))
+    residue = 0.0
+    for cycle in network_bench.stimulus(record, 1.62, "mid_supply"):
+        x = cycle["p"]["x"]
+        top = gains["top_input_gain"] * x + gains["top_residue_gain"] * residue
+        assert abs(top - 0.81) < 0.06
+        g = gains["input_gain"] * x + gains["residue_gain"] * residue
+        residue = g + cycle["p"]["code"] * gains["g_step"] * 1.62
+
+
+def test_bench_without_its_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert network_bench.main() == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_short_cycle_fails(record):
+    record = dict(record, timing_ns={"period": 120, "sample": 60, "redistribute": 20})
+    with pytest.raises(network_bench.BenchError, match="no time"):
+        network_bench.timing(record)

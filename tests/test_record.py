@@ -1,0 +1,86 @@
+import copy
+import json
+
+import pytest
+
+from bazshapesizer import record as records
+
+
+def test_reference_record_loads(root):
+    data = records.load(root / "design" / "sizing.json")
+    assert (data["bits"], data["b"], data["c"]) == (6, 16, 96)
+
+
+def test_parasitics_add_devices_and_wiring(record):
+    lumps = records.parasitics_ff(record)
+    for node in records.NODES:
+        assert lumps[node] == pytest.approx(record["parasitics_ff"]["devices"][node]
+                                            + record["parasitics_ff"]["wiring"][node])
+
+
+def test_tcl_carries_every_switch(record):
+    text = records.tcl(record)
+    assert "set b 16\n" in text and "set c 96\n" in text
+    for name in records.SWITCHES:
+        assert f"set {name}_w " in text and f"set {name}_fingers " in text
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(records.RecordError, match="no sizing record"):
+        records.load(tmp_path / "sizing.json")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "sizing.json"
+    path.write_text('{"bits": 6, "b": 16,')
+    with pytest.raises(records.RecordError, match="not JSON"):
+        records.load(path)
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data.pop("c"),
+    lambda data: data["switches"].pop("s3_p"),
+    lambda data: data["parasitics_ff"]["wiring"].pop("g"),
+    lambda data: data["timing_ns"].pop("redistribute"),
+    lambda data: data.update(b=16.5),
+    lambda data: data.update(bits="6"),
+    lambda data: data.update(c=0),
+    lambda data: data["unit"].update(c_ff=True),
+    lambda data: data["switches"]["s4"].update(w_um=-2),
+    lambda data: data["parasitics_ff"]["devices"].update(top=-0.1),
+    lambda data: data["switches"]["s1"].update(device=1),
+])
+def test_garbled_fields_fail(record, change):
+    data = copy.deepcopy(record)
+    change(data)
+    with pytest.raises(records.RecordError):
+        records.check(data)
+
+
+def test_zero_parasitic_is_allowed(record):
+    data = copy.deepcopy(record)
+    data["parasitics_ff"]["wiring"]["top"] = 0
+    records.check(data)
+
+
+def test_command_writes_tcl(root, tmp_path):
+    from click.testing import CliRunner
+
+    from bazshapesizer.cli import main
+
+    out = tmp_path / "sizing.tcl"
+    result = CliRunner().invoke(main, ["record", str(root / "design" / "sizing.json"), "--out", str(out)])
+    assert result.exit_code == 0
+    assert "set s3_n_w 4" in out.read_text()
+
+
+def test_command_fails_on_a_garbled_record(tmp_path):
+    from click.testing import CliRunner
+
+    from bazshapesizer.cli import main
+
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps({"bits": 6}))
+    result = CliRunner().invoke(main, ["record", str(path), "--out", str(tmp_path / "out.tcl")])
+    assert result.exit_code == 1
+    assert not (tmp_path / "out.tcl").exists()

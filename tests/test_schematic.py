@@ -1,0 +1,47 @@
+import re
+
+import pytest
+
+from bazshapesizer import record as records
+
+SWITCH_OF = {"S1": "s1", "S2": "s2", "S3N": "s3_n", "S3P": "s3_p", "S4": "s4"}
+
+
+def instances(text):
+    """Each instance of an xschem schematic as its symbol and its properties."""
+    found = {}
+    for match in re.finditer(r"^C \{([^}]*)\} \S+ \S+ \S+ \S+ \{(.*?)\}$", text, re.M | re.S):
+        properties = dict(re.findall(r"(\w+)=(\"[^\"]*\"|\S+)", match.group(2)))
+        found[properties["name"]] = (match.group(1), properties)
+    return found
+
+
+@pytest.fixture
+def schematic(root):
+    return instances((root / "xschem" / "nssar_ns.sch").read_text())
+
+
+@pytest.mark.parametrize("side", "pn")
+def test_switches_carry_the_record_sizes(schematic, record, side):
+    for prefix, name in SWITCH_OF.items():
+        symbol, properties = schematic[f"{prefix}_{side}"]
+        switch = record["switches"][name]
+        assert symbol == f"sky130_fd_pr/{switch['device'].removeprefix('sky130_fd_pr__')}.sym"
+        assert float(properties["W"]) == switch["w_um"]
+        assert float(properties["L"]) == switch["l_um"]
+        assert int(properties["nf"]) == switch["fingers"]
+
+
+@pytest.mark.parametrize("side", "pn")
+def test_capacitors_carry_the_record_sizes(schematic, record, side):
+    for prefix, units in (("CB", record["b"]), ("CC", record["c"])):
+        symbol, properties = schematic[f"{prefix}_{side}"]
+        assert symbol == "sky130_fd_pr/cap_mim_m3_1.sym"
+        assert float(properties["W"]) == record["unit"]["w_um"]
+        assert float(properties["L"]) == record["unit"]["l_um"]
+        assert int(properties["MF"]) == units
+
+
+def test_parser_reads_multiline_properties():
+    text = 'C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=S4_p\nW=2\nL=0.15\nnf=1\n}\n'
+    assert instances(text)["S4_p"][1]["W"] == "2"
