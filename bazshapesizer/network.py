@@ -73,10 +73,14 @@ def coefficients(bits, b, c, top=0.0, plate_a=0.0, plate_b=0.0, g=0.0):
     lumps = {"top": top, "plate_a": plate_a, "plate_b": plate_b, "g": g}
     for name, value in lumps.items():
         _number(value, f"parasitic {name}", 0)
+    return {name: float(function(2 ** bits, b, c, top, plate_a, plate_b, g)) for name, function in _functions().items()}
+
+
+@lru_cache(maxsize=None)
+def _functions():
     expressions, symbols = equations()
-    values = {symbols["dac"]: 2 ** bits, symbols["b"]: b, symbols["c"]: c}
-    values.update({symbols[name]: value for name, value in lumps.items()})
-    return {name: float(expression.subs(values)) for name, expression in expressions.items()}
+    arguments = [symbols[name] for name in ("dac", "b", "c", "top", "plate_a", "plate_b", "g")]
+    return {name: sympy.lambdify(arguments, expression, "math") for name, expression in expressions.items()}
 
 
 def predict(bits, b, c, top=0.0, plate_a=0.0, plate_b=0.0, g=0.0):

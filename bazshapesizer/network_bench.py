@@ -190,7 +190,7 @@ def simulate(path, minutes=20):
     log = path.with_suffix(".log")
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
-                                timeout=minutes * 60)
+                                timeout=minutes * 60, env=dict(os.environ, OMP_NUM_THREADS="1"))
     except FileNotFoundError:
         raise BenchError("ngspice is not on the path") from None
     except subprocess.TimeoutExpired:

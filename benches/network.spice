@@ -21,6 +21,7 @@ ssample_n top_n in_n sample 0 sampler
 @SOURCES@
 
 .control
+set num_threads=1
 tran 0.05n @STOP@n 0 0.2n
 @MEASURES@
 .endc
