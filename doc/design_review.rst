@@ -25,9 +25,9 @@ part that is not built yet, the row says so, and the part stands on the list of 
      - bC0, cC0 and their switches form the compact cell nssar_ns with cC0's top plate on
        g, c_p is held at 1.5 units or less, the start point is b = 16 and c = 96, and gain
        and SNDR are measured on 8192 points.
-     - The layout of nssar_ns and its extracted c_p. The shaping_gain and
-       shaping_gain_mismatch rows and the size test that reruns the loop are not built
-       yet.
+     - The layout of nssar_ns, whose extraction puts c_p at 1.25 units. The shaping_gain
+       and shaping_gain_mismatch rows and the size test that reruns the loop are not
+       built yet.
    * - R2
      - Two signoff jobs on two cores turn 100 CPU-minutes of simulation into 50 minutes of
        wall time, and with the build, extraction and fault copies CI runs 65 to 70 minutes.
@@ -62,9 +62,11 @@ part that is not built yet, the row says so, and the part stands on the list of 
      - S3 is a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt, four times a 1 um
        and 2 um pair, sized to settle within the 20 ns redistribution at ss_cold with the
        top plate at mid-supply.
-     - The mid_supply case of the network bench at every corner. On the schematic at
-       ss_cold, cutting the redistribution to 8 ns moves that case's attenuation from 8.55
-       to 8.98, and 40 ns leaves it at 8.55, so the case sees an unsettled S3.
+     - The mid_supply case of the network bench at every corner. In
+       ``signoff sim signoff/nssar.toml network --corner ss_cold --schematic``, on a copy
+       of the project whose record cuts the redistribution to 8 ns, that case reads an
+       attenuation of 8.98 on the p side against 8.55 at 20 ns and at 40 ns, while the
+       full-scale case moves by 0.1 %. The case therefore sees an unsettled S3.
    * - R6
      - ``size`` wrote the schematics before ``switch`` sized the sampler, so layout and
        schematic could carry different sampler sizes, and the sampler's junction was

@@ -32,14 +32,15 @@ def test_input_and_residue_are_not_swapped():
     assert result["attenuation"] == pytest.approx(1 / 0.3)
 
 
-def test_curvature_within_the_limit_is_accepted():
-    result = fit.network(*cycles(1 / 8.5, 0.88, 0.0, bend=1e-3))
-    assert result["residual"] < fit.MAX_RESIDUAL_V
+# a bend of 8.4 mV/V^2 leaves an rms residual of 2 mV over these cycles
+def test_curvature_just_within_the_limit_is_accepted():
+    result = fit.network(*cycles(1 / 8.5, 0.88, 0.0, bend=0.0080))
+    assert 0.9 * fit.MAX_RESIDUAL_V < result["residual"] < fit.MAX_RESIDUAL_V
 
 
-def test_curvature_past_the_limit_fails():
+def test_curvature_just_past_the_limit_fails():
     with pytest.raises(fit.FitError, match="residual"):
-        fit.network(*cycles(1 / 8.5, 0.88, 0.0, bend=0.05))
+        fit.network(*cycles(1 / 8.5, 0.88, 0.0, bend=0.0088))
 
 
 def test_negative_gain_fails():

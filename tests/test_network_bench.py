@@ -1,11 +1,8 @@
-import shutil
-
 import pytest
 
 from bazshapesizer import fit, network, network_bench
 
 IDEAL_UNIT = "c{name} {top} {bottom} 34.4f"
-NEEDS_NGSPICE = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 @pytest.fixture
@@ -15,7 +12,6 @@ def header(tmp_path):
     return path
 
 
-@NEEDS_NGSPICE
 def test_ideal_network_gives_the_exact_answer(root, record, header, tmp_path):
     netlist = root / "tests" / "cases" / "ideal_network.spice"
     measured = network_bench.run(root, record, str(header), str(netlist), 1.8, tmp_path, unit=IDEAL_UNIT)
@@ -27,7 +23,6 @@ def test_ideal_network_gives_the_exact_answer(root, record, header, tmp_path):
             assert result["attenuation"] == pytest.approx(exact["attenuation"], rel=1e-3)
 
 
-@NEEDS_NGSPICE
 def test_missing_cell_fails(root, record, header, tmp_path):
     netlist = tmp_path / "empty.spice"
     netlist.write_text("* no cell here\n")
@@ -96,7 +91,25 @@ def test_bench_without_its_environment_fails(monkeypatch, capsys):
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
 
 
-def test_short_cycle_fails(record):
-    record = dict(record, timing_ns={"period": 120, "sample": 60, "redistribute": 20})
+def test_cycle_just_long_enough_to_convert(record):
+    network_bench.timing(dict(record, timing_ns={"period": 141, "sample": 60, "redistribute": 20}))
     with pytest.raises(network_bench.BenchError, match="no time"):
-        network_bench.timing(record)
+        network_bench.timing(dict(record, timing_ns={"period": 140, "sample": 60, "redistribute": 20}))
+
+
+def test_missing_netlist_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert network_bench.main() == 1
+    assert "cells.spice" in capsys.readouterr().err
+
+
+def test_garbled_supply_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8V")
+    assert network_bench.main() == 1
+    assert "network bench failed" in capsys.readouterr().err

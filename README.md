@@ -40,7 +40,7 @@ signoff/nssar.limits.toml, a locked copy that is never edited here.
 
 | cell | contents | state |
 |---|---|---|
-| nssar_ns | bC0, cC0 and the switches S1 to S4 of both sides, g shielded | drawn, signed off with the network bench |
+| nssar_ns | bC0, cC0 and the switches S1 to S4 of both sides, g shielded | drawn; DRC, LVS and extraction pass, and the network bench meets its rows |
 
 The sizing record design/sizing.json holds every value that the generators read. Its
 sources are given in design/sizing.rst.
@@ -69,6 +69,18 @@ from the extracted wiring, and the worst errors:
 |---|---|
 | zero_error | largest absolute difference between the fitted and the predicted zero |
 | attenuation_error_pct | largest difference between the fitted and the predicted attenuation, in percent |
+
+In `signoff run signoff/nssar.toml` on the extracted cell, the bench reads at tt:
+
+| value | zero | attenuation |
+|---|---|---|
+| predicted from the sizing record | 0.8810 | 8.683 |
+| predicted from the extracted wiring | 0.8801 | 8.656 |
+| measured, full scale, p and n | 0.8809, 0.8812 | 8.660, 8.673 |
+| measured, top at mid-supply, p and n | 0.8797, 0.8797 | 8.696, 8.697 |
+
+Over the five corners the worst zero error is 0.0017 at ff_cold and the worst attenuation
+error is 0.72 % at ss_cold.
 
 ## Command line
 
