@@ -109,8 +109,8 @@ def sources(record, vdd, cycles):
     for index, cycle in enumerate(cycles):
         start = index * period
         for name in ("sample", "s1", "s2"):
-            clocks[name] += [(start + times["sample_off"] + (name != "sample"), False),
-                             (start + times["sample_on"], True)]
+            opens = times["sample_off"] if name == "sample" else times["reset_off"]
+            clocks[name] += [(start + opens, False), (start + times["sample_on"], True)]
         clocks["s3"] += [(start + times["close"], True), (start + times["s3_off"], False)]
         clocks["s3_b"] += [(start + times["close"], False), (start + times["s3_off"], True)]
         clocks["s4"] += [(start + times["close"], True), (start + times["s4_off"], False)]

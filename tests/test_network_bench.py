@@ -97,19 +97,11 @@ def test_cycle_just_long_enough_to_convert(record):
         network_bench.timing(dict(record, timing_ns={"period": 140, "sample": 60, "redistribute": 20}))
 
 
-def test_missing_netlist_fails(monkeypatch, tmp_path, capsys):
+@pytest.mark.parametrize("vdd, message", [("1.8", "cells.spice"), ("1.8V", "network bench failed")])
+def test_missing_netlist_or_garbled_supply_fails(monkeypatch, tmp_path, capsys, vdd, message):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
     assert network_bench.main() == 1
-    assert "cells.spice" in capsys.readouterr().err
-
-
-def test_garbled_supply_fails(monkeypatch, tmp_path, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8V")
-    assert network_bench.main() == 1
-    assert "network bench failed" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
