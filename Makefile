@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 RECORD := design/sizing.json
 
-.PHONY: all netlist layout test signoff device-caps clean
+.PHONY: all netlist layout test signoff device-caps ntf-benchmark clean
 
 all: netlist layout
 
@@ -46,6 +46,12 @@ device-caps:
 	printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > build/device_caps/.spiceinit
 	cd build/device_caps && SPICE_USERINIT_DIR=. ngspice -b device_caps.spice > device_caps.log 2>&1
 	grep -E '^(bias|plate_b_ff)' build/device_caps/device_caps.log
+
+# wall time of one ntf call with its deck, best of five
+ntf-benchmark: $(BIN)/bazshapesizer
+	$(BIN)/python -m timeit -n 1 -r 5 -s "import subprocess" \
+		"subprocess.run(['$(BIN)/bazshapesizer', 'ntf', '--bits', '6', '--b', '2', '--c', '16', \
+		'--out', 'build/ntf_benchmark'], check=True, stdout=subprocess.DEVNULL)"
 
 test: $(BIN)/bazshapesizer
 	$(BIN)/python -m pytest -q

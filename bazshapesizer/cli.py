@@ -1,8 +1,13 @@
+import json
+import math
 import sys
 
 import click
 
+from . import network
+from . import ntf as ntfs
 from . import record as records
+from . import stability
 
 
 @click.group()
@@ -22,3 +27,58 @@ def record(path, out):
         sys.exit(1)
     with open(out, "w") as handle:
         handle.write(records.tcl(data))
+
+
+def _finite(value, least=None, above=None, most=None):
+    if not math.isfinite(value):
+        raise click.BadParameter(f"{value!r} is not a finite number")
+    if above is not None and not value > above:
+        raise click.BadParameter(f"{value:g} must be above {above:g}")
+    if least is not None and value < least:
+        raise click.BadParameter(f"{value:g} must be at least {least:g}")
+    if most is not None and value > most:
+        raise click.BadParameter(f"{value:g} must be {most:g} or less")
+    return value
+
+
+def _positive(context, parameter, value):
+    return _finite(value, above=0)
+
+
+def _ratio(context, parameter, value):
+    return _finite(value, above=1)
+
+
+def _level(context, parameter, value):
+    return _finite(value, most=0)
+
+
+@main.command()
+@click.option("--bits", type=click.IntRange(1, ntfs.MAX_BITS), required=True,
+              help=f"SAR bits N, 1 to {ntfs.MAX_BITS}")
+@click.option("--b", type=float, required=True, callback=_positive, help="bC0 in units of C0")
+@click.option("--c", type=float, required=True, callback=_positive, help="cC0 in units of C0")
+@click.option("--vdd", type=float, default=1.8, show_default=True, callback=_positive,
+              help="supply and reference in V, differential full scale 2 VDD")
+@click.option("--osr", type=float, default=10, show_default=True, callback=_ratio, help="oversampling ratio")
+@click.option("--input-dbfs", type=float, default=-1, show_default=True, callback=_level,
+              help="input level that the stability check judges")
+@click.option("--out", type=click.Path(file_okay=False), default="build/ntf", show_default=True,
+              help="run folder for the ideal-switch deck and its log")
+@click.option("--json", "json_path", type=click.Path(dir_okay=False), help="write the figures to this JSON file")
+@click.option("--plot", "plot_path", type=click.Path(dir_okay=False), help="draw |NTF| into this PNG file")
+def ntf(bits, b, c, vdd, osr, input_dbfs, out, json_path, plot_path):
+    """NTF zero, attenuation and comparator resolution from the charge equations and an ideal-switch deck."""
+    try:
+        result = ntfs.analyse(bits, b, c, vdd, osr, input_dbfs, out)
+    except (ntfs.NtfError, network.NetworkError, stability.StabilityError, OSError) as error:
+        click.echo(f"error: {error}", err=True)
+        sys.exit(1)
+    click.echo(ntfs.report(result), nl=False)
+    if json_path:
+        with open(json_path, "w") as handle:
+            json.dump(result, handle, indent=2)
+            handle.write("\n")
+    if plot_path:
+        ntfs.plot(result["ntf"]["numerator"], result["ntf"]["denominator"], osr, plot_path)
+    sys.exit(0 if ntfs.passed(result) else 1)

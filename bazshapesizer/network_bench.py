@@ -7,7 +7,6 @@ from pathlib import Path
 from . import extracted, fit, network
 from . import record as records
 
-GROUPS = (32, 16, 8, 4, 2, 1)
 CYCLES = 8
 EDGE_NS = 0.5
 KIT_UNIT = "x{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={w} l={l}"
@@ -18,6 +17,8 @@ MID_SUPPLY = (0.02, -0.025, 0.01, -0.005, 0.028, -0.018, 0.0, -0.03)
 TARGETS = (0.12, 0.03, 0.19, 0.07, 0.15, 0.05, 0.10, 0.17)
 LOWEST_TOP_V = 0.05
 
+TEMPLATE = Path(__file__).resolve().parent / "decks" / "network.spice"
+
 _VALUE = re.compile(r"^\s*([a-z]\w*)\s*=\s*(\S+)\s*$", re.I)
 _ERROR = re.compile(r"(^\s*error\b|^\s*fatal\b|timestep too small|simulation\(s\) aborted|"
                     r"undefined parameter|unable to open|could not find|unknown subckt|no such)", re.I)
@@ -25,6 +26,15 @@ _ERROR = re.compile(r"(^\s*error\b|^\s*fatal\b|timestep too small|simulation\(s\
 
 class BenchError(RuntimeError):
     pass
+
+
+def groups(bits):
+    """Units of each switched DAC group, MSB first, so that bit k holds 2^k units."""
+    return tuple(2 ** position for position in reversed(range(bits)))
+
+
+def bit_names(bits, side=""):
+    return " ".join(f"bit{position}{side}" for position in reversed(range(bits)))
 
 
 def timing(record):
@@ -104,7 +114,7 @@ def sources(record, vdd, cycles):
     times = timing(record)
     period = record["timing_ns"]["period"]
     clocks = {name: [] for name in ("sample", "s1", "s2", "s3", "s3_b", "s4")}
-    bits = {f"bit{position}_{side}": [] for position in range(len(GROUPS)) for side in "pn"}
+    bits = {f"bit{position}_{side}": [] for position in range(record["bits"]) for side in "pn"}
     inputs = {"in_p": [], "in_n": []}
     for index, cycle in enumerate(cycles):
         start = index * period
@@ -116,10 +126,10 @@ def sources(record, vdd, cycles):
         clocks["s4"] += [(start + times["close"], True), (start + times["s4_off"], False)]
         for side in "pn":
             code = cycle[side]["code"]
-            for position, weight in enumerate(GROUPS):
-                grounded = bool(code & weight)
-                bits[f"bit{len(GROUPS) - 1 - position}_{side}"] += [(start + times["convert"], not grounded),
-                                                                   (start + times["release"], True)]
+            for position in range(record["bits"]):
+                grounded = bool(code >> position & 1)
+                bits[f"bit{position}_{side}"] += [(start + times["convert"], not grounded),
+                                                  (start + times["release"], True)]
             x = cycle[side]["x"]
             if index == 0:
                 inputs[f"in_{side}"].append((0.0, x))
@@ -151,29 +161,36 @@ def measures(record, cycles):
     return "\n".join(lines)
 
 
-def dac(record, unit=KIT_UNIT):
+def kit_unit(record):
+    """The DAC unit card of the kit, at the record's size."""
+    return KIT_UNIT.format(name="{name}", top="{top}", bottom="{bottom}", w=record["unit"]["w_um"],
+                           l=record["unit"]["l_um"])
+
+
+def dac(bits, unit):
+    """Every unit of one DAC, MSB group first, and the last unit on the spare bottom plate."""
     lines = []
     count = 0
-    for position, weight in enumerate(GROUPS):
-        bottom = f"bit{len(GROUPS) - 1 - position}"
+    for position, weight in zip(reversed(range(bits)), groups(bits)):
         for _ in range(weight):
             count += 1
-            lines.append(unit.format(name=f"u{count}", top="top", bottom=bottom,
-                                     w=record["unit"]["w_um"], l=record["unit"]["l_um"]))
-    lines.append(unit.format(name=f"u{count + 1}", top="top", bottom="spare",
-                             w=record["unit"]["w_um"], l=record["unit"]["l_um"]))
-    if count + 1 != 2 ** record["bits"]:
-        raise BenchError(f"the DAC has {count + 1} units, not {2 ** record['bits']}")
+            lines.append(unit.format(name=f"u{count}", top="top", bottom=f"bit{position}"))
+    lines.append(unit.format(name=f"u{count + 1}", top="top", bottom="spare"))
+    if count + 1 != 2 ** bits:
+        raise BenchError(f"the DAC has {count + 1} units, not {2 ** bits}")
     return "\n".join(lines)
 
 
-def deck(template, record, header, netlist, vdd, case, unit=KIT_UNIT):
+def deck(template, record, header, netlist, vdd, case, unit=None):
     cycles = stimulus(record, vdd, case)
     fields = {
         "CASE": case,
         "HEADER": header,
         "NETLIST": netlist,
-        "DAC": dac(record, unit),
+        "BITS": bit_names(record["bits"]),
+        "BITS_P": bit_names(record["bits"], "_p"),
+        "BITS_N": bit_names(record["bits"], "_n"),
+        "DAC": dac(record["bits"], unit or kit_unit(record)),
         "SOURCES": sources(record, vdd, cycles),
         "STOP": f"{len(cycles) * record['timing_ns']['period']}",
         "MEASURES": measures(record, cycles),
@@ -237,9 +254,9 @@ def measure(text, cycles):
     return results
 
 
-def run(root, record, header, netlist, vdd, folder, cases=("full_scale", "mid_supply"), unit=KIT_UNIT):
+def run(record, header, netlist, vdd, folder, cases=("full_scale", "mid_supply"), unit=None):
     """Every case of the bench, with each side fitted on its own."""
-    template = (Path(root) / "benches" / "network.spice").read_text()
+    template = TEMPLATE.read_text()
     folder = Path(folder)
     measured = {}
     for case in cases:
@@ -268,7 +285,7 @@ def main(argv=None):
         predicted = network.predict_from_record(record)
         text = Path(netlist).read_text()
         from_lumps = {side: extracted.prediction(text, record, side) for side in "pn"}
-        measured = run(root, record, header, netlist, vdd, folder)
+        measured = run(record, header, netlist, vdd, folder)
     except (BenchError, extracted.ExtractionError, records.RecordError, network.NetworkError, fit.FitError, OSError, ValueError) as error:
         print(f"network bench failed: {error}", file=sys.stderr)
         return 1

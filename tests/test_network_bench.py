@@ -14,7 +14,7 @@ def header(tmp_path):
 
 def test_ideal_network_gives_the_exact_answer(root, record, header, tmp_path):
     netlist = root / "tests" / "cases" / "ideal_network.spice"
-    measured = network_bench.run(root, record, str(header), str(netlist), 1.8, tmp_path, unit=IDEAL_UNIT)
+    measured = network_bench.run(record, str(header), str(netlist), 1.8, tmp_path, unit=IDEAL_UNIT)
     exact = network.predict(6, 16, 96, top=5 / 34.4, plate_a=30 / 34.4, plate_b=8 / 34.4, g=25 / 34.4)
     for case in ("full_scale", "mid_supply"):
         for side in "pn":
@@ -23,18 +23,18 @@ def test_ideal_network_gives_the_exact_answer(root, record, header, tmp_path):
             assert result["attenuation"] == pytest.approx(exact["attenuation"], rel=1e-3)
 
 
-def test_missing_cell_fails(root, record, header, tmp_path):
+def test_missing_cell_fails(record, header, tmp_path):
     netlist = tmp_path / "empty.spice"
     netlist.write_text("* no cell here\n")
     with pytest.raises(network_bench.BenchError, match="ngspice failed"):
-        network_bench.run(root, record, str(header), str(netlist), 1.8, tmp_path, cases=("mid_supply",),
+        network_bench.run(record, str(header), str(netlist), 1.8, tmp_path, cases=("mid_supply",),
                           unit=IDEAL_UNIT)
 
 
-def test_missing_ngspice_fails(root, record, header, tmp_path, monkeypatch):
+def test_missing_ngspice_fails(record, header, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(network_bench.BenchError, match="not on the path"):
-        network_bench.run(root, record, str(header), str(header), 1.8, tmp_path, cases=("mid_supply",))
+        network_bench.run(record, str(header), str(header), 1.8, tmp_path, cases=("mid_supply",))
 
 
 def test_log_without_figures_fails(record):
@@ -105,3 +105,31 @@ def test_missing_netlist_or_garbled_supply_fails(monkeypatch, tmp_path, capsys, 
     monkeypatch.setenv("SIGNOFF_VDD", vdd)
     assert network_bench.main() == 1
     assert message in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("bits", [1, 4, 6])
+def test_dac_holds_two_to_the_bits_units_with_bit_k_on_two_to_the_k(bits):
+    lines = network_bench.dac(bits, IDEAL_UNIT).splitlines()
+    assert len(lines) == 2 ** bits
+    bottoms = [line.split()[2] for line in lines]
+    assert bottoms[0] == f"bit{bits - 1}" and bottoms[-2:] == ["bit0", "spare"]
+    for position in range(bits):
+        assert bottoms.count(f"bit{position}") == 2 ** position
+
+
+def _level_after(sources, name, time_ns):
+    line = next(line for line in sources.splitlines() if line.startswith(f"v{name} "))
+    words = line[line.index("pwl(") + 4:-1].split()
+    points = [(float(words[index][:-1]), float(words[index + 1])) for index in range(0, len(words), 2)]
+    return [value for time, value in points if time <= time_ns][-1]
+
+
+def test_code_grounds_the_bottom_plates_of_its_own_bits(record):
+    record = dict(record, bits=4)
+    cycles = [{"p": {"x": 0.9, "code": 5}, "n": {"x": 0.9, "code": 10}}]
+    sources = network_bench.sources(record, 1.8, cycles)
+    converting = network_bench.timing(record)["convert"] + 1
+    for side, grounded in (("p", {0, 2}), ("n", {1, 3})):
+        for position in range(4):
+            expected = 0.0 if position in grounded else 1.8
+            assert _level_after(sources, f"bit{position}_{side}", converting) == expected

@@ -3,7 +3,7 @@
 .include "@NETLIST@"
 .option reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-17
 
-.subckt network_dac top bit5 bit4 bit3 bit2 bit1 bit0 spare
+.subckt network_dac top @BITS@ spare
 @DAC@
 .ends network_dac
 
@@ -13,8 +13,8 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 xdut top_p top_n g_p g_n s1 s2 s3 s3_b s4 vdd vss nssar_ns
-xdac_p top_p bit5_p bit4_p bit3_p bit2_p bit1_p bit0_p vdd network_dac
-xdac_n top_n bit5_n bit4_n bit3_n bit2_n bit1_n bit0_n vdd network_dac
+xdac_p top_p @BITS_P@ vdd network_dac
+xdac_n top_n @BITS_N@ vdd network_dac
 ssample_p top_p in_p sample 0 sampler
 ssample_n top_n in_n sample 0 sampler
 

@@ -6,6 +6,7 @@
 |---|---|
 | `make` | builds the netlists and layouts from source into build/ |
 | `make test` | runs the unit tests |
+| `make ntf-benchmark` | times one `bazshapesizer ntf` call with its deck |
 | `make signoff` | builds, then runs `signoff run signoff/nssar.toml` |
 | `signoff run signoff/nssar.toml --only drc,lvs` | the quick loop while drawing |
 | `signoff sim signoff/nssar.toml network --corner ss_cold --schematic` | one bench at one corner, before layout |
