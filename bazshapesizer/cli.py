@@ -29,13 +29,11 @@ def record(path, out):
         handle.write(records.tcl(data))
 
 
-def _finite(value, least=None, above=None, most=None):
+def _finite(value, above=None, most=None):
     if not math.isfinite(value):
         raise click.BadParameter(f"{value!r} is not a finite number")
     if above is not None and not value > above:
         raise click.BadParameter(f"{value:g} must be above {above:g}")
-    if least is not None and value < least:
-        raise click.BadParameter(f"{value:g} must be at least {least:g}")
     if most is not None and value > most:
         raise click.BadParameter(f"{value:g} must be {most:g} or less")
     return value
@@ -75,10 +73,14 @@ def ntf(bits, b, c, vdd, osr, input_dbfs, out, json_path, plot_path):
         click.echo(f"error: {error}", err=True)
         sys.exit(1)
     click.echo(ntfs.report(result), nl=False)
-    if json_path:
-        with open(json_path, "w") as handle:
-            json.dump(result, handle, indent=2)
-            handle.write("\n")
-    if plot_path:
-        ntfs.plot(result["ntf"]["numerator"], result["ntf"]["denominator"], osr, plot_path)
+    try:
+        if json_path:
+            with open(json_path, "w") as handle:
+                json.dump(result, handle, indent=2)
+                handle.write("\n")
+        if plot_path:
+            ntfs.plot(result["ntf"]["numerator"], result["ntf"]["denominator"], osr, plot_path)
+    except OSError as error:
+        click.echo(f"error: {error}", err=True)
+        sys.exit(1)
     sys.exit(0 if ntfs.passed(result) else 1)

@@ -28,20 +28,22 @@ def polynomial(values, name):
     return array
 
 
-def poles(denominator):
-    """Poles in z of a denominator given in powers of z^-1."""
-    denominator = polynomial(denominator, "denominator")
+def _denominator(values):
+    denominator = polynomial(values, "denominator")
     if denominator[0] == 0:
         raise StabilityError("the denominator's constant term is zero, so the NTF is not causal")
-    return numpy.roots(denominator)
+    return denominator
+
+
+def poles(denominator):
+    """Poles in z of a denominator given in powers of z^-1."""
+    return numpy.roots(_denominator(denominator))
 
 
 def impulse(numerator, denominator, terms=TERMS):
     """The first terms of the impulse response ntf(n), from the difference equation."""
     numerator = polynomial(numerator, "numerator")
-    denominator = polynomial(denominator, "denominator")
-    if denominator[0] == 0:
-        raise StabilityError("the denominator's constant term is zero, so the NTF is not causal")
+    denominator = _denominator(denominator)
     response = numpy.zeros(terms)
     for index in range(terms):
         total = numerator[index] if index < len(numerator) else 0.0
@@ -58,13 +60,11 @@ def check(numerator, denominator, bits, input_dbfs):
     Vin,pp,max + Delta (sum |ntf(n)| - 1) <= FSR, with Delta = FSR / 2^bits.
     """
     numerator = polynomial(numerator, "numerator")
-    denominator = polynomial(denominator, "denominator")
+    denominator = _denominator(denominator)
     if isinstance(bits, bool) or not isinstance(bits, int) or bits < 1:
         raise StabilityError(f"bits must be a positive integer: {bits!r}")
     if isinstance(input_dbfs, bool) or not isinstance(input_dbfs, (int, float)) or not math.isfinite(input_dbfs):
         raise StabilityError(f"the input level is not a number: {input_dbfs!r}")
-    if denominator[0] == 0:
-        raise StabilityError("the denominator's constant term is zero, so the NTF is not causal")
     first = numerator[0] / denominator[0]
     if abs(first - 1) > 1e-9:
         raise StabilityError(f"ntf(0) is {first:.6g}, and the NTF of a loop with a delay starts at 1")

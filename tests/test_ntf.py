@@ -142,6 +142,15 @@ def test_command_prints_both_columns_the_comparison_and_the_verdict(tmp_path):
     assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
+def test_plot_into_a_missing_folder_fails_the_command(tmp_path):
+    picture = tmp_path / "missing" / "ntf.png"
+    result = CliRunner().invoke(main, ["ntf", "--bits", "6", "--b", "2", "--c", "16", "--out", str(tmp_path / "run"),
+                                       "--plot", str(picture)])
+    assert result.exit_code == 1
+    assert "error:" in result.output
+    assert not picture.exists()
+
+
 def test_input_that_does_not_fit_fails_the_command(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     result = CliRunner().invoke(main, ["ntf", "--bits", "2", "--b", "16", "--c", "96", "--out", "relative/run"])
