@@ -258,6 +258,8 @@ def run(record, header, netlist, vdd, folder, cases=("full_scale", "mid_supply")
     """Every case of the bench, with each side fitted on its own."""
     template = TEMPLATE.read_text()
     folder = Path(folder)
+    # ngspice runs inside the folder, so a relative include would be read from there
+    header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
     measured = {}
     for case in cases:
         text, cycles = deck(template, record, header, netlist, vdd, case, unit)

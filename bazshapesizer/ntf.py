@@ -50,7 +50,7 @@ def ideal_record(bits, b, c):
 
 def deck(bits, b, c, vdd, folder):
     """Zero, attenuation and comparator figures of each side, fitted on the ideal-switch deck."""
-    folder = Path(folder).resolve()
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(f".param vdd={vdd!r} b={b!r} c={c!r} c0={UNIT_FF}f\n.temp 27\n")

@@ -23,6 +23,16 @@ def test_ideal_network_gives_the_exact_answer(root, record, header, tmp_path):
             assert result["attenuation"] == pytest.approx(exact["attenuation"], rel=1e-3)
 
 
+def test_relative_paths_are_read_from_where_they_were_given(root, record, header, tmp_path, monkeypatch):
+    (tmp_path / "run").mkdir()
+    netlist = tmp_path / "ideal_network.spice"
+    netlist.write_text((root / "tests" / "cases" / "ideal_network.spice").read_text())
+    monkeypatch.chdir(tmp_path)
+    measured = network_bench.run(record, header.name, netlist.name, 1.8, "run", cases=("mid_supply",),
+                                 unit=IDEAL_UNIT)
+    assert set(measured["mid_supply"]) == {"p", "n"}
+
+
 def test_missing_cell_fails(record, header, tmp_path):
     netlist = tmp_path / "empty.spice"
     netlist.write_text("* no cell here\n")

@@ -172,6 +172,7 @@ def test_failed_deck_prints_no_figures(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("arguments, name", [
     (["--bits", "0", "--b", "2", "--c", "16"], "--bits"),
+    (["--bits", "13", "--b", "2", "--c", "16"], "--bits"),
     (["--bits", "30", "--b", "2", "--c", "16"], "--bits"),
     (["--bits", "six", "--b", "2", "--c", "16"], "--bits"),
     (["--b", "2", "--c", "16"], "--bits"),
@@ -187,6 +188,8 @@ def test_failed_deck_prints_no_figures(tmp_path, monkeypatch):
     (["--bits", "6", "--b", "2"], "--c"),
     (["--bits", "6", "--b", "2", "--c", "16", "--osr", "1"], "--osr"),
     (["--bits", "6", "--b", "2", "--c", "16", "--osr", "0.5"], "--osr"),
+    (["--bits", "6", "--b", "2", "--c", "16", "--osr", "1.0"], "--osr"),
+    (["--bits", "6", "--b", "2", "--c", "16", "--input-dbfs", "0.01"], "--input-dbfs"),
     (["--bits", "6", "--b", "2", "--c", "16", "--input-dbfs", "0.5"], "--input-dbfs"),
     (["--bits", "6", "--b", "2", "--c", "16", "--vdd", "0"], "--vdd"),
 ])

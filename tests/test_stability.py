@@ -104,6 +104,27 @@ def test_sum_that_leaves_no_span_is_unstable():
     assert "no input span" in result["reason"]
 
 
+def test_pole_just_inside_the_circle_margin_is_judged_by_its_decay():
+    result = stability.check([1, -1], [1, -(1 - 2 * stability.UNIT_CIRCLE_MARGIN)], 6, -1)
+    assert not result["stable"]
+    assert "decayed" in result["reason"]
+
+
+def test_pole_just_inside_the_circle_but_within_the_margin_is_on_it():
+    result = stability.check([1, -1], [1, -(1 - stability.UNIT_CIRCLE_MARGIN / 2)], 6, -1)
+    assert not result["stable"]
+    assert "unit circle" in result["reason"]
+
+
+def test_ntf_starting_at_one_within_rounding_is_accepted():
+    assert stability.check([1 + 0.5e-9, -0.5], [1], 6, -1)["stable"]
+
+
+def test_ntf_starting_just_past_one_is_refused():
+    with pytest.raises(stability.StabilityError, match="ntf\\(0\\)"):
+        stability.check([1 + 2e-9, -0.5], [1], 6, -1)
+
+
 def test_ntf_that_does_not_start_at_one_is_refused():
     with pytest.raises(stability.StabilityError, match="ntf\\(0\\)"):
         stability.check([0.5, -0.4], [1], 6, -1)
