@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 RECORD := design/sizing.json
 
-.PHONY: all netlist layout test signoff device-caps ntf-benchmark clean
+.PHONY: all netlist layout test signoff device-caps g-wiring ntf-benchmark size-benchmark clean
 
 all: netlist layout
 
@@ -45,13 +45,30 @@ device-caps:
 	echo ".lib $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice tt" > build/device_caps/models.spice
 	printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > build/device_caps/.spiceinit
 	cd build/device_caps && SPICE_USERINIT_DIR=. ngspice -b device_caps.spice > device_caps.log 2>&1
-	grep -E '^(bias|plate_b_ff)' build/device_caps/device_caps.log
+	grep -E '^(bias|plate_b_ff|comparator_input_ff)' build/device_caps/device_caps.log
+
+# wiring on g and plate A over a grid of drawn sizes, each drawn and extracted in a copy
+g-wiring: $(BIN)/bazshapesizer
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	$(BIN)/python design/g_wiring.py --pdk $(PDK) --work build/g_wiring --jobs 3 --out design/g_wiring.txt
 
 # wall time of one ntf call with its deck, best of five
 ntf-benchmark: $(BIN)/bazshapesizer
 	$(BIN)/python -m timeit -n 1 -r 5 -s "import subprocess" \
 		"subprocess.run(['$(BIN)/bazshapesizer', 'ntf', '--bits', '6', '--b', '2', '--c', '16', \
 		'--out', 'build/ntf_benchmark'], check=True, stdout=subprocess.DEVNULL)"
+
+# wall time of size on the reference spec and of one loop run of 30 seeds, on one core
+ONE_CORE := OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 taskset -c 0
+
+size-benchmark: $(BIN)/bazshapesizer
+	$(ONE_CORE) $(BIN)/python -m timeit -n 1 -r 3 -s "import subprocess" \
+		"subprocess.run(['$(BIN)/bazshapesizer', 'size', 'specs/audio_band_4ms.yaml', \
+		'--out', 'build/size_benchmark'], check=True, stdout=subprocess.DEVNULL)"
+	$(ONE_CORE) $(BIN)/python -m timeit -n 1 -r 5 -s "from bazshapesizer import size, spec; \
+		s = spec.load('specs/audio_band_4ms.yaml'); \
+		item = size.design(6, 3, 19.845, 8, 48, size.load_parasitics())" \
+		"size.evaluate(s, 6, [item], size.SEEDS, runs=('edge_plugged',))"
 
 test: $(BIN)/bazshapesizer
 	$(BIN)/python -m pytest -q

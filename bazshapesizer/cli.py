@@ -4,9 +4,11 @@ import sys
 
 import click
 
-from . import network
+from . import loop, network, spectrum
 from . import ntf as ntfs
 from . import record as records
+from . import size as sizes
+from . import spec as specs
 from . import stability
 
 
@@ -84,3 +86,31 @@ def ntf(bits, b, c, vdd, osr, input_dbfs, out, json_path, plot_path):
         click.echo(f"error: {error}", err=True)
         sys.exit(1)
     sys.exit(0 if ntfs.passed(result) else 1)
+
+
+@main.command()
+@click.argument("spec_path", metavar="SPEC", type=click.Path(dir_okay=False))
+@click.option("--out", type=click.Path(file_okay=False), required=True,
+              help="folder for the sizing record, the report and the spectrum")
+def size(spec_path, out):
+    """Choose the unit capacitor, b and c for a specification with the behavioural loop."""
+    try:
+        spec = specs.load(spec_path)
+    except specs.SpecError as error:
+        click.echo(f"error: {error}", err=True)
+        sys.exit(2)
+    try:
+        result = sizes.size(spec, specs.KITS[spec["kit"]])
+    except (sizes.SizeError, loop.LoopError, network.NetworkError, spectrum.SpectrumError) as error:
+        click.echo(f"error: {error}", err=True)
+        sys.exit(1)
+    if result["chosen"] is None:
+        click.echo(f"error: {sizes.failure(result)}", err=True)
+        sys.exit(1)
+    try:
+        written = sizes.write(result, spec_path, out)
+    except OSError as error:
+        click.echo(f"error: {error}", err=True)
+        sys.exit(1)
+    click.echo(sizes.report(result), nl=False)
+    click.echo(f"\nwrote {', '.join(written)} into {out}")

@@ -64,12 +64,16 @@ def _number(value, name, least):
 
 
 def coefficients(bits, b, c, top=0.0, plate_a=0.0, plate_b=0.0, g=0.0):
-    """Every gain of the network as a number, with b, c and the parasitics in units of C0."""
+    """Every gain of the network as a number, with b, c and the parasitics in units of C0.
+
+    c may be zero for the unplugged array, whose residue is held by the parasitic on g alone, or
+    by nothing when g has none either.
+    """
     if isinstance(bits, bool) or not isinstance(bits, int) or bits < 1:
         raise NetworkError(f"bits must be a positive integer: {bits!r}")
-    for name, value in (("b", b), ("c", c)):
-        if _number(value, name, 0) == 0:
-            raise NetworkError(f"{name} must be positive: {value!r}")
+    if _number(b, "b", 0) == 0:
+        raise NetworkError(f"b must be positive: {b!r}")
+    _number(c, "c", 0)
     lumps = {"top": top, "plate_a": plate_a, "plate_b": plate_b, "g": g}
     for name, value in lumps.items():
         _number(value, f"parasitic {name}", 0)
@@ -103,5 +107,9 @@ def in_units(record, lumps_ff=None):
 
 
 def predict_from_record(record, lumps_ff=None):
-    """Prediction from a sizing record, with its parasitic estimates or with the given lumps in fF."""
-    return predict(record["bits"], record["b"], record["c"], **in_units(record, lumps_ff))
+    """Prediction from a sizing record, with its parasitic estimates or with the given lumps in fF.
+
+    The record's estimate of the plate A to plate B coupling lies across bC0, so it adds to b.
+    """
+    coupling = record["parasitics_ff"]["plate_a_to_plate_b"] / record["unit"]["c_ff"]
+    return predict(record["bits"], record["b"] + coupling, record["c"], **in_units(record, lumps_ff))

@@ -45,7 +45,8 @@ def ideal_record(bits, b, c):
     """A record of the ideal network for the network bench's stimulus and timing."""
     nothing = dict.fromkeys(network.NODES, 0.0)
     return {"bits": bits, "b": b, "c": c, "unit": {"c_ff": UNIT_FF},
-            "parasitics_ff": {"devices": nothing, "wiring": dict(nothing)}, "timing_ns": dict(TIMING_NS)}
+            "parasitics_ff": {"devices": nothing, "wiring": dict(nothing), "plate_a_to_plate_b": 0.0},
+            "timing_ns": dict(TIMING_NS)}
 
 
 def deck(bits, b, c, vdd, folder):

@@ -60,6 +60,8 @@ def check(data):
         lumps = _section(parasitics, part, "parasitics_ff")
         for node in NODES:
             _number(_section(lumps, node, f"parasitics_ff.{part}"), f"parasitics_ff.{part}.{node}", positive=False)
+    _number(_section(parasitics, "plate_a_to_plate_b", "parasitics_ff"), "parasitics_ff.plate_a_to_plate_b",
+            positive=False)
     timing = _section(data, "timing_ns")
     for key in ("period", "sample", "redistribute"):
         _number(_section(timing, key, "timing_ns"), f"timing_ns.{key}")

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed once before any design work, by three reviewers who each hunted one
 kind of failure: ordinary operation, limits and mode changes, and the budgets. Their
 findings are R1 to R8. A second reading of the plan and the specification added the cases
-C1 to C3, which were worked on paper and not simulated. Each row gives the failing case,
+C1 to C3, which were worked on paper and not simulated. The work planned after the network
+cell was reviewed by one more reviewer, who ran a behavioural loop of its own. Those
+findings are R9 to R13. Each row gives the failing case,
 its severity, the fix, and the test or run that covers it. Where that test belongs to a
 part that is not built yet, the row says so, and the part stands on the list of open items.
 
@@ -25,9 +27,12 @@ part that is not built yet, the row says so, and the part stands on the list of 
      - bC0, cC0 and their switches form the compact cell nssar_ns with cC0's top plate on
        g, c_p is held at 1.5 units or less, the start point is b = 16 and c = 96, and gain
        and SNDR are measured on 8192 points.
-     - The layout of nssar_ns, whose extraction puts c_p at 1.25 units. The shaping_gain
-       and shaping_gain_mismatch rows and the size test that reruns the loop are not
-       built yet.
+     - ``size`` searches the unit, b and c with the loop on 8192 points and keeps the worst
+       of 30 seeds 1 dB above the row, with a parasitic model fitted to extractions of
+       nssar_ns. ``test_chosen_sizing_with_the_extracted_c_p`` in tests/test_size.py reruns
+       the loop for the chosen sizing with the extracted wiring on g in place of the model
+       and prints the worst-of-30 gain and SNDR. The shaping_gain and
+       shaping_gain_mismatch rows are not built yet.
    * - R2
      - Two signoff jobs on two cores turn 100 CPU-minutes of simulation into 50 minutes of
        wall time, and with the build, extraction and fault copies CI runs 65 to 70 minutes.
@@ -99,8 +104,12 @@ part that is not built yet, the row says so, and the part stands on the list of 
      - high
      - The sndr bench also runs a coherent tone near 20 kHz and reports the lower of the
        two SNDR figures as sndr_db, at every corner and in every mismatch sample.
-     - Not built yet: the sndr bench. The rule stands in the open items of the sndr rows
-       and of the coherent FFT.
+     - bazshapesizer.spectrum places both tones on coherent bins, and ``size`` takes the
+       lower SNDR of the two tones on every seed.
+       ``test_third_harmonic_in_the_band_is_counted`` and
+       ``test_third_harmonic_above_the_band_is_not_counted`` in tests/test_spectrum.py hold
+       the FFT to the case. The sndr bench is not built yet, and the rule stands in the
+       open items of the sndr rows.
    * - C2
      - If the asynchronous loop fires the comparator two time constants after the MSB
        switches at ss_cold, 13.5 % of the step remains, about twice an LSB at the input, and
@@ -123,3 +132,47 @@ part that is not built yet, the row says so, and the part stands on the list of 
        computed.
      - Not built yet: the sampler, its bench and the sndr bench. The rule stands in the
        open items of the sampler cell and the sndr rows.
+   * - R9
+     - With b = 16, c = 96 and 1.5 units of c_p, the worst-of-30 shaping gain is 11.1 dB at
+       191.9 kHz and 7.7 dB at 20 kHz, and near 8 dB at 20 kHz for any b and c, because the
+       barely dithered unplugged array reads quieter at a low tone.
+     - high
+     - The shaping gain is taken at the band-edge tone. The gain at 20 kHz is printed and
+       gates nothing.
+     - ``size`` judges the gain at the band-edge tone and prints the low tone's gain as a
+       figure that gates nothing, which ``test_reference_meets_the_rows_with_margin``
+       reads. ``test_unplugged_without_parasitics_is_a_plain_sar`` in tests/test_loop.py
+       holds the plain 6-bit SAR at the band edge to 6.02 N + 1.76 + 10 log10(OSR). The
+       sndr bench is not built yet.
+   * - R10
+     - A differential step left on g when S4 opens is unshaped and reaches the input times
+       A - 1. With 294 uV the worst-of-30 gain falls from 11.1 to 9.6 dB, and the loop had
+       no term for it.
+     - high
+     - The loop carries a step on the stored residue that follows the last decision, and
+       the comparator bench is to hold the step below 100 uV at every corner.
+     - ``test_kickback_on_the_stored_residue_costs_shaping_gain`` in tests/test_loop.py
+       prints the worst-of-30 gain with and without a 300 uV step. ``size`` runs the loop
+       with the specification's 100 uV step. The comparator bench that measures the step
+       is not built yet.
+   * - R11
+     - Drawn white noise over the 408 in-band bins of 8192 points scatters the SNDR by
+       about 0.22 dB, so a 0.2 dB bar fails a correct FFT in 37 % of seeds.
+     - medium
+     - The FFT test scales its noise to a known in-band power and holds 0.05 dB.
+     - ``test_scaled_noise_gives_sixty_decibels`` in tests/test_spectrum.py.
+   * - R12
+     - A cross-check of top-plate voltages at the major-carry codes tests the weights, not
+       the code that turns them into DNL and INL, and passes a DNL computed with one unit
+       in place of two or with its sign reversed.
+     - medium
+     - The DNL and INL code is tested on hand weights of both signs, and the carry check
+       runs once on a copy with one group a unit too large, where it must fail.
+     - Not built yet: the code sweep and the major-carry runs.
+   * - R13
+     - Four single units cannot all sit on the centre of an even array, so a centroid test
+       of every group fails on every placement.
+     - low
+     - Groups of two or more units share the centre, and the four single units sit
+       point-symmetric about it.
+     - Not built yet: the DAC array nssar_dac.

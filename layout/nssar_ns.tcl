@@ -23,6 +23,7 @@ set device_gap 0.6
 set bus_width 0.34
 set bus_pitch 0.7
 set riser_pitch 0.7
+set riser_least 1.2
 set clocks {s1 s2 s3 s3_b s4}
 
 proc finger_width {name} {
@@ -325,7 +326,10 @@ proc build {} {
     set ::mirror_axis ""
 
     # shared clock buses, with risers to the top edge at the centre
-    set top [dict get $side cell_top]
+    # A short bC0 leaves the top edge just above the highest bus, so the edge
+    # is raised until the riser from that bus holds met3's minimum area.
+    set highest [tcl::mathfunc::max {*}[dict values [dict get $side bus]]]
+    set top [expr {max([dict get $side cell_top], $highest + $::riser_least)}]
     set bus_x0 [dict get $side bus_x0]
     set i 0
     foreach clock $::clocks {

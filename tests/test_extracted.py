@@ -27,7 +27,7 @@ def test_prediction_uses_the_extracted_wiring(lumps_netlist, record):
     result = extracted.prediction(lumps_netlist, record, "p")
     devices = record["parasitics_ff"]["devices"]
     unit = record["unit"]["c_ff"]
-    expected = network.predict(6, 16 + 0.8 / unit, 96, top=(devices["top"] + 2) / unit,
+    expected = network.predict(6, record["b"] + 0.8 / unit, record["c"], top=(devices["top"] + 2) / unit,
                                plate_a=(devices["plate_a"] + 12.5) / unit,
                                plate_b=(devices["plate_b"] + 1) / unit, g=(devices["g"] + 14.5) / unit)
     assert result["attenuation"] == pytest.approx(expected["attenuation"])

@@ -66,3 +66,12 @@ def test_missing_parasitic_fails(record):
     lumps = {"top": 1.0, "plate_a": 1.0, "plate_b": 1.0}
     with pytest.raises(network.NetworkError, match="g"):
         network.predict_from_record(record, lumps)
+
+
+def test_record_prediction_adds_the_plate_coupling_to_b(record):
+    units = network.in_units(record)
+    coupling = record["parasitics_ff"]["plate_a_to_plate_b"]
+    expected = network.predict(record["bits"], record["b"] + coupling / record["unit"]["c_ff"], record["c"], **units)
+    assert network.predict_from_record(record) == expected
+    without = dict(record, parasitics_ff=dict(record["parasitics_ff"], plate_a_to_plate_b=0.0))
+    assert network.predict_from_record(without)["attenuation"] > expected["attenuation"]

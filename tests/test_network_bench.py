@@ -6,15 +6,21 @@ IDEAL_UNIT = "c{name} {top} {bottom} 34.4f"
 
 
 @pytest.fixture
+def exact_record(record):
+    # the record that tests/cases/ideal_network.spice is drawn for
+    return dict(record, b=16, c=96, unit=dict(record["unit"], w_um=4, l_um=4, c_ff=34.4))
+
+
+@pytest.fixture
 def header(tmp_path):
     path = tmp_path / "header.spice"
     path.write_text(".temp 27\n.param vdd=1.8\n")
     return path
 
 
-def test_ideal_network_gives_the_exact_answer(root, record, header, tmp_path):
+def test_ideal_network_gives_the_exact_answer(root, exact_record, header, tmp_path):
     netlist = root / "tests" / "cases" / "ideal_network.spice"
-    measured = network_bench.run(record, str(header), str(netlist), 1.8, tmp_path, unit=IDEAL_UNIT)
+    measured = network_bench.run(exact_record, str(header), str(netlist), 1.8, tmp_path, unit=IDEAL_UNIT)
     exact = network.predict(6, 16, 96, top=5 / 34.4, plate_a=30 / 34.4, plate_b=8 / 34.4, g=25 / 34.4)
     for case in ("full_scale", "mid_supply"):
         for side in "pn":
@@ -23,12 +29,12 @@ def test_ideal_network_gives_the_exact_answer(root, record, header, tmp_path):
             assert result["attenuation"] == pytest.approx(exact["attenuation"], rel=1e-3)
 
 
-def test_relative_paths_are_read_from_where_they_were_given(root, record, header, tmp_path, monkeypatch):
+def test_relative_paths_are_read_from_where_they_were_given(root, exact_record, header, tmp_path, monkeypatch):
     (tmp_path / "run").mkdir()
     netlist = tmp_path / "ideal_network.spice"
     netlist.write_text((root / "tests" / "cases" / "ideal_network.spice").read_text())
     monkeypatch.chdir(tmp_path)
-    measured = network_bench.run(record, header.name, netlist.name, 1.8, "run", cases=("mid_supply",),
+    measured = network_bench.run(exact_record, header.name, netlist.name, 1.8, "run", cases=("mid_supply",),
                                  unit=IDEAL_UNIT)
     assert set(measured["mid_supply"]) == {"p", "n"}
 
@@ -84,7 +90,7 @@ def test_stimulus_spreads_the_residue_and_keeps_the_top_above_ground(record):
 
 
 def test_mid_supply_case_puts_the_top_near_half_the_supply(record):
-    gains = network.coefficients(6, 16, 96, **network.in_units(record))
+    gains = network.coefficients(6, record["b"], record["c"], **network.in_units(record))
     residue = 0.0
     for cycle in network_bench.stimulus(record, 1.62, "mid_supply"):
         x = cycle["p"]["x"]

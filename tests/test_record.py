@@ -8,7 +8,7 @@ from bazshapesizer import record as records
 
 def test_reference_record_loads(root):
     data = records.load(root / "design" / "sizing.json")
-    assert (data["bits"], data["b"], data["c"]) == (6, 16, 96)
+    assert (data["bits"], data["b"], data["c"]) == (6, 8, 48)
 
 
 def test_parasitics_add_devices_and_wiring(record):
@@ -20,7 +20,7 @@ def test_parasitics_add_devices_and_wiring(record):
 
 def test_tcl_carries_every_switch(record):
     text = records.tcl(record)
-    assert "set b 16\n" in text and "set c 96\n" in text
+    assert "set b 8\n" in text and "set c 48\n" in text
     for name in records.SWITCHES:
         assert f"set {name}_w " in text and f"set {name}_fingers " in text
 
@@ -49,6 +49,9 @@ def test_garbled_file_fails(tmp_path):
     lambda data: data["switches"]["s4"].update(w_um=-2),
     lambda data: data["parasitics_ff"]["devices"].update(top=-0.1),
     lambda data: data["switches"]["s1"].update(device=1),
+    lambda data: data["parasitics_ff"].pop("plate_a_to_plate_b"),
+    lambda data: data["parasitics_ff"].update(plate_a_to_plate_b=-0.1),
+    lambda data: data["parasitics_ff"].update(plate_a_to_plate_b="3"),
 ])
 def test_garbled_fields_fail(record, change):
     data = copy.deepcopy(record)

@@ -1,4 +1,8 @@
 * ideal network with known capacitors, for the exact case of the network bench
+
+* ngspice's timestep collapses on some input steps of the mid-supply case with ideal
+* switches. cshunt puts 1e-20 F on every node, which moves the zero by less than 1e-6.
+.option cshunt=1e-20
 .subckt nssar_ns top_p top_n g_p g_n s1 s2 s3 s3_b s4 vdd vss
 .model ideal sw vt=0.9 vh=0.1 ron=10 roff=1e15
 cb_p b_p a_p 550.4f

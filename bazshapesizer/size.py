@@ -1,0 +1,544 @@
+import csv
+import io
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+import numpy as np
+import yaml
+
+from . import loop, network, spectrum
+
+POINTS = 8192
+SEEDS = tuple(range(30))
+SCREEN_SEEDS = SEEDS[:1]
+MARGIN_DB = 1.0
+BLOCK = 96
+
+UNIT_DEVICE = "sky130_fd_pr__cap_mim_m3_1"
+UNITS_UM = tuple(range(2, 7))
+B_STEP = 4
+B_MOST = 64
+C_STEP = 8
+C_MOST = 512
+
+SAMPLE_SHARE = 0.24
+REDISTRIBUTE_NS = 20.0
+UNSIZED = ("switches", "comparator", "sampler", "logic")
+
+WIRING = Path(__file__).resolve().parent / "wiring.yaml"
+DEVICES = Path(__file__).resolve().parent / "devices.yaml"
+WIRED = network.NODES + ("coupling",)
+WIRING_KEYS = ("fixed_ff", "per_um_ff", "count_ff", "count_um_ff", "count_um2_ff")
+DEVICE_NODES = network.NODES + ("comparator",)
+UNIT_DECK = Path(__file__).resolve().parent / "decks" / "unit_caps.spice"
+LIBRARY = "libs.tech/combined/sky130.lib.spice"
+
+
+class SizeError(RuntimeError):
+    pass
+
+
+def timing(spec):
+    """Period, sampling and redistribution phases in ns, and the time left for the N decisions."""
+    period = 1e9 / spec["rate_hz"]
+    phases = {"period": period, "sample": SAMPLE_SHARE * period, "redistribute": REDISTRIBUTE_NS}
+    phases["convert"] = period - phases["sample"] - phases["redistribute"]
+    if phases["convert"] <= 0:
+        raise SizeError(f"rate_hz {spec['rate_hz']:g} leaves no time to convert: a period of {period:g} ns "
+                        f"holds the {phases['sample']:g} ns sampling and the {REDISTRIBUTE_NS:g} ns redistribution")
+    return phases
+
+
+def unit_capacitances(widths, kit_folder, folder):
+    """Capacitance in fF of each square cap_mim_m3_1 unit at tt, measured in ngspice."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SizeError("PDK_ROOT is not set")
+    library = Path(pdk_root) / kit_folder / LIBRARY
+    if not library.is_file():
+        raise SizeError(f"no model library at {library}")
+    if shutil.which("ngspice") is None:
+        raise SizeError("ngspice is not installed")
+    cards, lets, names = [], [], []
+    for width in widths:
+        cards.append(f"v{width} top{width} 0 dc 0 ac 1\nx{width} top{width} 0 {UNIT_DEVICE} w={width} l={width}")
+        lets.append(f"let unit{width} = mag(i(v{width})) / (2 * pi * 1e6)")
+        names.append(f"unit{width}")
+    deck = UNIT_DECK.read_text().format(library=library, units="\n".join(cards), lets="\n".join(lets),
+                                        names=" ".join(names))
+    folder = Path(folder)
+    (folder / "unit_caps.spice").write_text(deck)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    try:
+        run = subprocess.run(["ngspice", "-b", "unit_caps.spice"], cwd=folder, env=environment,
+                             capture_output=True, text=True, timeout=300)
+    except subprocess.TimeoutExpired:
+        raise SizeError("ngspice did not finish the unit capacitance deck") from None
+    log = run.stdout + run.stderr
+    (folder / "unit_caps.log").write_text(log)
+    if run.returncode != 0:
+        raise SizeError(f"ngspice failed on the unit capacitance deck:\n{log[-2000:]}")
+    found = {}
+    for width in widths:
+        match = re.search(rf"^unit{width}\s*=\s*(\S+)", log, re.M)
+        if not match:
+            raise SizeError(f"ngspice printed no capacitance for the {width} um unit")
+        try:
+            value = float(match.group(1)) * 1e15
+        except ValueError:
+            raise SizeError(f"ngspice printed {match.group(1)!r} for the {width} um unit") from None
+        if not (math.isfinite(value) and value > 0):
+            raise SizeError(f"the {width} um unit measured {value!r} fF")
+        found[width] = value
+    return found
+
+
+def _yaml(path):
+    try:
+        data = yaml.safe_load(Path(path).read_text())
+    except (OSError, yaml.YAMLError) as error:
+        raise SizeError(f"cannot read {path}: {error}") from None
+    if not isinstance(data, dict):
+        raise SizeError(f"{path} is not a mapping")
+    return data
+
+
+def _value(data, key, where):
+    value = data.get(key) if isinstance(data, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizeError(f"{where}: {key} is not a number: {value!r}")
+    return float(value)
+
+
+def load_parasitics(wiring_path=WIRING, devices_path=DEVICES):
+    """The parasitic model: the fitted wiring of each node and the device parts, each with its source."""
+    wiring = _yaml(wiring_path)
+    devices = _yaml(devices_path)
+    model = {"wiring": {}, "devices": {}}
+    for node in WIRED:
+        term = wiring.get(node)
+        where = f"{wiring_path}: {node}"
+        if not isinstance(term, dict):
+            raise SizeError(f"{where} is missing")
+        if term.get("count") not in ("b", "c", "none"):
+            raise SizeError(f"{where}: count is {term.get('count')!r}, not b, c or none")
+        if not isinstance(term.get("source"), str):
+            raise SizeError(f"{where} has no source")
+        model["wiring"][node] = {key: _value(term, key, where) for key in WIRING_KEYS}
+        model["wiring"][node].update(count=term["count"], source=term["source"])
+    for node in DEVICE_NODES:
+        term = devices.get(node)
+        where = f"{devices_path}: {node}"
+        if not isinstance(term, dict) or not isinstance(term.get("source"), str):
+            raise SizeError(f"{where} is missing or has no source")
+        value = _value(term, "ff", where)
+        if value < 0:
+            raise SizeError(f"{where}: ff is negative")
+        model["devices"][node] = {"ff": value, "source": term["source"]}
+    return model
+
+
+def wiring_ff(term, width, b, c):
+    count = {"b": b, "c": c, "none": 0}[term["count"]]
+    return max(0.0, term["fixed_ff"] + term["per_um_ff"] * width
+               + count * (term["count_ff"] + term["count_um_ff"] * width + term["count_um2_ff"] * width ** 2))
+
+
+def parasitics_ff(model, width, b, c):
+    """Device and wiring capacitance in fF on each node for a unit width, b and c."""
+    lumps = {}
+    for node in network.NODES:
+        lumps[node] = {"device": model["devices"][node]["ff"],
+                       "wiring": wiring_ff(model["wiring"][node], width, b, c)}
+    lumps["comparator"] = {"device": model["devices"]["comparator"]["ff"], "wiring": 0.0}
+    lumps["coupling"] = {"device": 0.0, "wiring": wiring_ff(model["wiring"]["coupling"], width, b, c)}
+    return lumps
+
+
+def design(bits, width, unit_ff, b, c, model):
+    """A candidate: its sizes, its parasitics in fF and in units of C0, and its total capacitance a side."""
+    lumps = parasitics_ff(model, width, b, c)
+    units = {node: (lumps[node]["device"] + lumps[node]["wiring"]) / unit_ff for node in network.NODES}
+    units["g"] += lumps["comparator"]["device"] / unit_ff
+
+    # plate A to plate B lies across bC0, so it adds to b
+    coupling = lumps["coupling"]["wiring"] / unit_ff
+    return {"width_um": width, "unit_ff": unit_ff, "b": b, "c": c, "lumps_ff": lumps, "units": units,
+            "b_effective": b + coupling, "total_pf": unit_ff * (2 ** bits + b + c) / 1000}
+
+
+def candidates(bits, units_ff, model):
+    """Every drawable candidate, least total capacitance first."""
+    found = [design(bits, width, unit_ff, b, c, model)
+             for width, unit_ff in units_ff.items()
+             for b in range(B_STEP, B_MOST + 1, B_STEP)
+             for c in range(C_STEP, C_MOST + 1, C_STEP)]
+    return sorted(found, key=lambda item: (item["total_pf"], item["width_um"], item["b"], item["c"]))
+
+
+def conditions(spec):
+    """The spec's worst case for the search: least supply, hottest kT/C, comparator noise and kickback at their rows."""
+    vdd = spec["supply_v"]["min"]
+    figures = spec["figures"]
+    return {"vdd": vdd, "temperature_c": spec["temperature_c"]["max"],
+            "amplitude_v": vdd * 10 ** (spec["tone"]["level_dbfs"] / 20),
+            "noise_v": figures["comparator_noise_uv"] * 1e-6,
+            # of the two senses, a step away from the side found higher costs more gain
+            "kickback_v": -figures["comparator_kickback_uv"] * 1e-6,
+            "offset_v": 0.0}
+
+
+def tones(spec):
+    """The band-edge tone and the low tone, each placed on its coherent bin."""
+    placed = {}
+    for name, key in (("edge", "band_edge_hz"), ("low", "low_hz")):
+        placed[name] = spectrum.coherent(spec["tone"][key], POINTS, spec["rate_hz"])[1]
+    return placed
+
+
+def stimulus(amplitude, frequency, rate, seed):
+    """A coherent tone whose phase the seed draws."""
+    phase = np.random.default_rng((seed, 1)).uniform(0, 2 * np.pi)
+    return amplitude * np.sin(2 * np.pi * frequency * np.arange(POINTS) / rate + phase)
+
+
+def evaluate(spec, bits, items, seeds, runs=("edge_plugged", "edge_unplugged", "low_plugged", "low_unplugged")):
+    """Runs the loop for each candidate and seed, and gives each candidate's figures per seed."""
+    where = conditions(spec)
+    placed = tones(spec)
+    batch = loop.Batch(bits)
+    slots = []
+    inputs = {(tone, seed): stimulus(where["amplitude_v"], placed[tone], spec["rate_hz"], seed)
+              for tone in placed for seed in seeds}
+    for item in items:
+        for run in runs:
+            tone, state = run.split("_")
+            converter = loop.converter(bits, item["b_effective"], item["c"], item["units"], item["unit_ff"],
+                                       plugged=state == "plugged")
+            for seed in seeds:
+                slots.append((id(item), run, seed))
+                batch.add(converter, inputs[(tone, seed)], where["vdd"], where["temperature_c"], where["noise_v"],
+                          where["offset_v"], where["kickback_v"], seed)
+    codes = batch.run()
+    figures = {}
+    for run in runs:
+        tone = run.split("_")[0]
+        rows = [i for i, slot in enumerate(slots) if slot[1] == run]
+        analysed = spectrum.analyse(codes[rows], spec["rate_hz"], placed[tone], spec["band_hz"])
+        for i, row in enumerate(rows):
+            key, _, seed = slots[row]
+            figures.setdefault(key, {}).setdefault(run, {})[seed] = {
+                "sndr_db": float(analysed["sndr_db"][i]), "noise": float(analysed["noise_power"][i])}
+    results = []
+    for item in items:
+        results.append(summary(figures[id(item)], seeds))
+    return results, codes, slots
+
+
+def summary(figures, seeds):
+    """SNDR as the lower of the two tones, and the shaping gain at each tone, per seed, with mean and worst."""
+    sndr = [min(figures["edge_plugged"][s]["sndr_db"], figures["low_plugged"][s]["sndr_db"])
+            if "low_plugged" in figures else figures["edge_plugged"][s]["sndr_db"] for s in seeds]
+    result = {"seeds": len(seeds), "sndr_db": sndr}
+    for tone in ("edge", "low"):
+        if f"{tone}_unplugged" in figures and f"{tone}_plugged" in figures:
+            result[f"gain_{tone}_db"] = [10 * math.log10(figures[f"{tone}_unplugged"][s]["noise"]
+                                                         / figures[f"{tone}_plugged"][s]["noise"]) for s in seeds]
+    for key in list(result):
+        if key.endswith("_db"):
+            values = result[key]
+            result[key] = {"mean": float(np.mean(values)), "worst": float(np.min(values)), "seeds": values}
+    return result
+
+
+def meets(result, spec, margin=MARGIN_DB):
+    """True when the worst seed meets the SNDR and the band-edge shaping gain with the margin."""
+    figures = spec["figures"]
+    return (result["sndr_db"]["worst"] >= figures["sndr_db"] + margin
+            and result["gain_edge_db"]["worst"] >= figures["shaping_gain_db"] + margin)
+
+
+def shortfall(result, spec):
+    """How far the worst seed stands below the rows with the margin, the larger of the two, in dB."""
+    figures = spec["figures"]
+    return max(figures["sndr_db"] + MARGIN_DB - result["sndr_db"]["worst"],
+               figures["shaping_gain_db"] + MARGIN_DB - result["gain_edge_db"]["worst"])
+
+
+def choose(evaluated, spec):
+    """The candidate of least total capacitance among those that meet the rows, or None."""
+    passing = [(item, result) for item, result in evaluated if result["seeds"] == len(SEEDS) and meets(result, spec)]
+    if not passing:
+        return None
+    return min(passing, key=lambda pair: (pair[0]["total_pf"], pair[0]["width_um"], pair[0]["b"], pair[0]["c"]))
+
+
+def search(spec, units_ff, model, block=BLOCK):
+    """Walks the candidates from the least total capacitance up.
+
+    Each block of candidates runs on the first seed alone. One that misses there cannot meet the
+    rows over all seeds, because the worst of 30 is never above the first, so only the others run
+    all 30. The search stops after the block that holds the first candidate to meet the rows.
+    """
+    bits = spec["bits"]
+    ordered = candidates(bits, units_ff, model)
+    screened, evaluated = [], []
+    for start in range(0, len(ordered), block):
+        items = ordered[start:start + block]
+        results, _, _ = evaluate(spec, bits, items, SCREEN_SEEDS, runs=("edge_plugged", "edge_unplugged",
+                                                                        "low_plugged"))
+        survivors = []
+        for item, result in zip(items, results):
+            if meets(result, spec):
+                survivors.append(item)
+            else:
+                screened.append((item, result))
+        if survivors:
+            results, _, _ = evaluate(spec, bits, survivors, SEEDS)
+            evaluated.extend(zip(survivors, results))
+        chosen = choose(evaluated, spec)
+        if chosen:
+            return chosen, evaluated, screened
+    return None, evaluated, screened
+
+
+def best_candidate(evaluated, screened, spec):
+    pool = evaluated + screened
+    if not pool:
+        return None
+    return min(pool, key=lambda pair: (pair[1]["seeds"] != len(SEEDS), shortfall(pair[1], spec)))
+
+
+def headroom(spec, item, steps=16, most=2.0):
+    """How much more capacitance g may take before the worst seed misses a row, from a ladder of added c_p.
+
+    The ladder adds 0 to most times the candidate's own c_p in equal steps, all in one batch. It
+    gives the last rung up to which every seed meets both rows without the search margin, and
+    the first rung that misses, or None when every rung meets them.
+    """
+    c_p = c_p_ff(item)
+    rungs = [c_p * most * i / steps for i in range(steps + 1)]
+    ladder = []
+    for extra in rungs:
+        units = dict(item["units"])
+        units["g"] += extra / item["unit_ff"]
+        ladder.append(dict(item, units=units))
+    results, _, _ = evaluate(spec, spec["bits"], ladder, SEEDS, runs=("edge_plugged", "edge_unplugged", "low_plugged"))
+    held, missed = None, None
+    for extra, result in zip(rungs, results):
+        if not meets(result, spec, margin=0.0):
+            missed = extra
+            break
+        held = extra
+    return {"c_p_ff": c_p, "held_ff": held, "missed_ff": missed, "step_ff": rungs[1] - rungs[0],
+            "ladder": [(extra, result["sndr_db"]["worst"], result["gain_edge_db"]["worst"])
+                       for extra, result in zip(rungs, results)]}
+
+
+def c_p_ff(item):
+    """Everything on g but cC0, in fF: S4, the wiring and the comparator input."""
+    lumps = item["lumps_ff"]
+    return sum(lumps[node][kind] for node in ("g", "comparator") for kind in ("device", "wiring"))
+
+
+def size(spec, kit_folder):
+    """The whole capacitor search for a checked specification, with nothing written."""
+    phases = timing(spec)
+    model = load_parasitics()
+    with tempfile.TemporaryDirectory(prefix="bazshapesizer_units_") as folder:
+        units_ff = unit_capacitances(UNITS_UM, kit_folder, folder)
+    chosen, evaluated, screened = search(spec, units_ff, model)
+    result = {"spec": spec, "timing_ns": phases, "units_ff": units_ff, "model": model,
+              "evaluated": evaluated, "screened": screened, "chosen": chosen}
+    if chosen is None:
+        result["best"] = best_candidate(evaluated, screened, spec)
+        return result
+    item = chosen[0]
+    final, codes, slots = evaluate(spec, spec["bits"], [item], SEEDS)
+    result["final"] = final[0]
+    result["codes"] = {run: codes[[i for i, slot in enumerate(slots) if slot[1] == run and slot[2] == SEEDS[0]][0]]
+                       for run in ("edge_plugged", "edge_unplugged", "low_plugged", "low_unplugged")}
+    result["headroom"] = headroom(spec, item)
+    return result
+
+
+def describe(item):
+    return f"unit {item['width_um']} um, b = {item['b']}, c = {item['c']}"
+
+
+def failure(result):
+    """The message for a specification that no candidate meets."""
+    spec = result["spec"]
+    best = result.get("best")
+    text = (f"no candidate meets SNDR {spec['figures']['sndr_db']:g} dB and shaping gain "
+            f"{spec['figures']['shaping_gain_db']:g} dB with {MARGIN_DB:g} dB margin on every seed")
+    if best:
+        item, figures = best
+        text += (f"; the best, {describe(item)}, reads SNDR {figures['sndr_db']['worst']:.2f} dB and gain "
+                 f"{figures['gain_edge_db']['worst']:.2f} dB on the worst of {figures['seeds']} seeds")
+    return text
+
+
+def network_figures(spec, item):
+    bits = spec["bits"]
+    units = item["units"]
+    plugged = network.predict(bits, item["b_effective"], item["c"], **units)
+    unplugged = network.coefficients(bits, item["b_effective"], 0.0, **units)
+    return {"zero": plugged["zero"], "attenuation": plugged["attenuation"],
+            "unplugged_zero": unplugged["residue_gain"]}
+
+
+def record(result, spec_path):
+    """The sizing record of the sections that size fills in so far."""
+    spec = result["spec"]
+    item = result["chosen"][0]
+    lumps = item["lumps_ff"]
+    return {
+        "name": spec["name"],
+        "spec": str(spec_path),
+        "bits": spec["bits"],
+        "unit": {"device": UNIT_DEVICE, "w_um": item["width_um"], "l_um": item["width_um"],
+                 "c_ff": round(item["unit_ff"], 3)},
+        "b": item["b"],
+        "c": item["c"],
+        "parasitics_ff": {
+            "devices": {node: round(lumps[node]["device"], 2) for node in network.NODES},
+            "wiring": {node: round(lumps[node]["wiring"], 2) for node in network.NODES},
+            "comparator_input": round(lumps["comparator"]["device"] + lumps["comparator"]["wiring"], 2),
+            "plate_a_to_plate_b": round(lumps["coupling"]["device"] + lumps["coupling"]["wiring"], 2),
+            "c_p": round(c_p_ff(item), 2),
+            "model": result["model"],
+        },
+        "timing_ns": {key: round(value, 3) for key, value in result["timing_ns"].items()},
+        "unsized": list(UNSIZED),
+    }
+
+
+def _figure(figures, key):
+    value = figures.get(key)
+    return (f"{value['mean']:7.2f} {value['worst']:7.2f}") if value else f"{'':>7} {'':>7}"
+
+
+def report(result):
+    """The short text report of the search and of the chosen sizing."""
+    spec = result["spec"]
+    where = conditions(spec)
+    placed = tones(spec)
+    item, _ = result["chosen"]
+    final = result["final"]
+    net = network_figures(spec, item)
+    room = result["headroom"]
+    figures = spec["figures"]
+    lines = [f"size: {spec['name']}, {spec['bits']} bits, OSR {spec['osr']:g}, {spec['rate_hz'] / 1e6:g} MS/s", ""]
+
+    lines += ["conditions", 
+              f"  supply {where['vdd']:g} V, kT/C at {where['temperature_c']:g} C, "
+              f"comparator noise {where['noise_v'] * 1e6:g} uV rms, offset {where['offset_v'] * 1e6:g} uV",
+              f"  kickback {abs(where['kickback_v']) * 1e6:g} uV on the stored residue, away from the side "
+              f"that the last decision found higher",
+              f"  tones {placed['edge'] / 1e3:.2f} kHz and {placed['low'] / 1e3:.2f} kHz at "
+              f"{spec['tone']['level_dbfs']:g} dBFS, {POINTS} points, seeds {SEEDS[0]} to {SEEDS[-1]}",
+              f"  rows SNDR {figures['sndr_db']:g} dB and shaping gain {figures['shaping_gain_db']:g} dB, "
+              f"each with a margin of {MARGIN_DB:g} dB on the worst seed", ""]
+
+    lines += ["search",
+              f"  units {UNITS_UM[0]} to {UNITS_UM[-1]} um, b {B_STEP} to {B_MOST} in steps of {B_STEP}, "
+              f"c {C_STEP} to {C_MOST} in steps of {C_STEP}, least total capacitance first",
+              f"  {len(result['screened'])} candidates missed the rows on seed {SEEDS[0]}, "
+              f"{len(result['evaluated'])} ran on all {len(SEEDS)} seeds", ""]
+
+    lines += ["chosen",
+              f"  {describe(item)}, {item['unit_ff']:.3f} fF a unit, {item['total_pf']:.3f} pF a side",
+              f"  c_p {c_p_ff(item):.1f} fF ({c_p_ff(item) / item['unit_ff']:.2f} units), "
+              f"zero {net['zero']:.4f}, attenuation {net['attenuation']:.3f}, "
+              f"unplugged zero {net['unplugged_zero']:.4f}", ""]
+
+    lines += ["figures of the chosen sizing          mean   worst",
+              f"  SNDR, lower of the two tones    {_figure(final, 'sndr_db')}",
+              f"  shaping gain at the band edge   {_figure(final, 'gain_edge_db')}",
+              f"  shaping gain at the low tone    {_figure(final, 'gain_low_db')}   gates nothing", ""]
+    if room["missed_ff"] is None:
+        grow = f"at least {room['held_ff']:.1f} fF"
+    else:
+        grow = f"{room['held_ff']:.1f} fF, and misses at {room['missed_ff']:.1f} fF"
+    lines += ["c_p headroom",
+              f"  every seed meets both rows with c_p grown by {grow} (steps of {room['step_ff']:.2f} fF)", ""]
+
+    lines += ["candidates run on all seeds",
+              "  unit   b    c  total pF   SNDR mean  worst   gain mean  worst  low gain mean  worst  meets"]
+    for candidate, figures_ in result["evaluated"]:
+        lines.append(f"  {candidate['width_um']:4d} {candidate['b']:3d} {candidate['c']:4d} {candidate['total_pf']:9.3f}"
+                     f"     {_figure(figures_, 'sndr_db')}     {_figure(figures_, 'gain_edge_db')}"
+                     f"         {_figure(figures_, 'gain_low_db')}  {'yes' if meets(figures_, spec) else 'no'}")
+    return "\n".join(lines) + "\n"
+
+
+def table(result):
+    """Every candidate that ran, with the seeds it ran on, as CSV."""
+    spec = result["spec"]
+    out = io.StringIO()
+    writer = csv.writer(out, lineterminator="\n")
+    writer.writerow(["unit_um", "b", "c", "total_pf", "seeds", "sndr_mean_db", "sndr_worst_db", "gain_mean_db",
+                     "gain_worst_db", "meets"])
+    pairs = sorted(result["screened"] + result["evaluated"],
+                   key=lambda pair: (pair[0]["total_pf"], pair[0]["width_um"], pair[0]["b"], pair[0]["c"]))
+    for item, figures in pairs:
+        writer.writerow([item["width_um"], item["b"], item["c"], f"{item['total_pf']:.4f}", figures["seeds"],
+                         f"{figures['sndr_db']['mean']:.3f}", f"{figures['sndr_db']['worst']:.3f}",
+                         f"{figures['gain_edge_db']['mean']:.3f}", f"{figures['gain_edge_db']['worst']:.3f}",
+                         "yes" if figures["seeds"] == len(SEEDS) and meets(figures, spec) else "no"])
+    return out.getvalue()
+
+
+def plot(result, target):
+    """Output spectra of the chosen sizing on the first seed, plugged and unplugged, at both tones."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    spec = result["spec"]
+    placed = tones(spec)
+    full_scale = 2.0 ** spec["bits"]
+    frequencies = np.arange(POINTS // 2 + 1) * spec["rate_hz"] / POINTS
+    figure, axes = pyplot.subplots(2, 1, figsize=(8, 7), sharex=True)
+    for axis, tone in zip(axes, ("edge", "low")):
+        for state, colour in (("unplugged", "tab:grey"), ("plugged", "tab:blue")):
+            bins = spectrum.power(result["codes"][f"{tone}_{state}"])
+            level = 10 * np.log10(np.maximum(bins, 1e-30) / (full_scale ** 2 / 2))
+            axis.semilogx(frequencies[1:], level[1:], color=colour, linewidth=0.6, label=f"cC0 {state}")
+        axis.axvline(spec["band_hz"], color="tab:red", linestyle="--", linewidth=0.8, label="band edge")
+        axis.set_ylabel("power (dBFS)")
+        axis.set_ylim(-160, 5)
+        axis.set_title(f"tone at {placed[tone] / 1e3:.2f} kHz, seed {SEEDS[0]}")
+        axis.grid(True, which="both", alpha=0.3)
+        axis.legend(loc="lower right", fontsize=8)
+    axes[-1].set_xlabel("frequency (Hz)")
+    item = result["chosen"][0]
+    figure.suptitle(f"{spec['name']}: {describe(item)}")
+    figure.tight_layout()
+    figure.savefig(target, dpi=120, format="png")
+    pyplot.close(figure)
+
+
+def write(result, spec_path, out):
+    """Writes the record, the report, the candidate table and the spectrum into out, all made first."""
+    picture = io.BytesIO()
+    plot(result, picture)
+    files = {"sizing.json": json.dumps(record(result, spec_path), indent=2) + "\n",
+             "size_report.txt": report(result), "candidates.csv": table(result), "spectrum.png": picture.getvalue()}
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name, content in files.items():
+        path = out / name
+        if isinstance(content, bytes):
+            path.write_bytes(content)
+        else:
+            path.write_text(content)
+    return sorted(files)

@@ -1,0 +1,268 @@
+import copy
+import json
+import re
+import subprocess
+
+import pytest
+import yaml
+from click.testing import CliRunner
+
+from bazshapesizer import cli, size, spec as specs
+
+REFERENCE = "specs/audio_band_4ms.yaml"
+
+
+@pytest.fixture(scope="module")
+def reference(root, tmp_path_factory):
+    out = tmp_path_factory.mktemp("size") / "nssar"
+    result = CliRunner().invoke(cli.main, ["size", str(root / REFERENCE), "--out", str(out)])
+    assert result.exit_code == 0, result.output
+    return {"out": out, "output": result.output, "record": json.loads((out / "sizing.json").read_text())}
+
+
+@pytest.fixture
+def spec(root):
+    return specs.load(root / REFERENCE)
+
+
+def figures(sndr, gain, seeds=30):
+    return {"seeds": seeds, "sndr_db": {"mean": sndr, "worst": sndr}, "gain_edge_db": {"mean": gain, "worst": gain}}
+
+
+def candidate(width, b, c, unit_ff):
+    return {"width_um": width, "b": b, "c": c, "unit_ff": unit_ff, "total_pf": unit_ff * (64 + b + c) / 1000}
+
+
+def test_reference_choice_is_the_committed_record(reference, record):
+    chosen = reference["record"]
+    assert (chosen["unit"]["w_um"], chosen["b"], chosen["c"]) == (record["unit"]["w_um"], record["b"], record["c"])
+    assert chosen["unit"]["c_ff"] == pytest.approx(record["unit"]["c_ff"], abs=0.05)
+    for part in ("devices", "wiring"):
+        for node, value in chosen["parasitics_ff"][part].items():
+            assert record["parasitics_ff"][part][node] == pytest.approx(value, abs=0.05), (part, node)
+    assert record["parasitics_ff"]["plate_a_to_plate_b"] == pytest.approx(
+        chosen["parasitics_ff"]["plate_a_to_plate_b"], abs=0.05)
+
+
+def test_reference_writes_its_sections(reference):
+    out = reference["out"]
+    assert sorted(path.name for path in out.iterdir()) == ["candidates.csv", "size_report.txt", "sizing.json",
+                                                           "spectrum.png"]
+    record = reference["record"]
+    assert record["name"] == "audio_band_4ms"
+    assert record["unsized"] == list(size.UNSIZED)
+    assert record["timing_ns"] == {"period": 250.0, "sample": 60.0, "redistribute": 20.0, "convert": 170.0}
+    model = record["parasitics_ff"]["model"]
+    for part in ("wiring", "devices"):
+        for node, term in model[part].items():
+            assert term["source"], (part, node)
+    assert (out / "spectrum.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    rows = (out / "candidates.csv").read_text().splitlines()
+    assert rows[0].startswith("unit_um,b,c,total_pf,seeds")
+    chosen = (str(record["unit"]["w_um"]), str(record["b"]), str(record["c"]))
+    assert tuple(next(row for row in rows if row.endswith(",yes")).split(",")[:3]) == chosen
+
+
+def test_reference_meets_the_rows_with_margin(reference, spec):
+    report = (reference["out"] / "size_report.txt").read_text()
+    sndr = re.search(r"SNDR, lower of the two tones\s+(\S+)\s+(\S+)", report)
+    gain = re.search(r"shaping gain at the band edge\s+(\S+)\s+(\S+)", report)
+    assert float(sndr.group(2)) >= spec["figures"]["sndr_db"] + size.MARGIN_DB
+    assert float(gain.group(2)) >= spec["figures"]["shaping_gain_db"] + size.MARGIN_DB
+    assert "gates nothing" in report
+
+
+def _extracted_g(root, width, b, c):
+    for line in (root / "design" / "g_wiring.txt").read_text().splitlines():
+        words = line.split()
+        if words and words[0] == f"w{width}_b{b}_c{c}" and "not" not in words:
+            header = next(row.split() for row in (root / "design" / "g_wiring.txt").read_text().splitlines()
+                          if row.startswith("case"))
+            return (float(words[header.index("g_p")]) + float(words[header.index("g_n")])) / 2
+    raise AssertionError(f"no extracted row for unit {width} um, b = {b}, c = {c}")
+
+
+def test_chosen_sizing_with_the_extracted_c_p(root, record, spec):
+    # the extraction replaces the model's wiring on g
+    width = record["unit"]["w_um"]
+    unit_ff = record["unit"]["c_ff"]
+    model = size.load_parasitics()
+    item = size.design(spec["bits"], width, unit_ff, record["b"], record["c"], model)
+    extracted = _extracted_g(root, width, record["b"], record["c"])
+    item["units"]["g"] += (extracted - item["lumps_ff"]["g"]["wiring"]) / unit_ff
+    result = size.evaluate(spec, spec["bits"], [item], size.SEEDS)[0][0]
+    c_p = size.c_p_ff(item) - item["lumps_ff"]["g"]["wiring"] + extracted
+    print(f"\nunit {width} um, b = {record['b']}, c = {record['c']}, extracted c_p {c_p:.1f} fF "
+          f"({c_p / unit_ff:.2f} units): worst of 30 SNDR {result['sndr_db']['worst']:.2f} dB, "
+          f"shaping gain {result['gain_edge_db']['worst']:.2f} dB "
+          f"(mean {result['sndr_db']['mean']:.2f} and {result['gain_edge_db']['mean']:.2f} dB)")
+    assert size.meets(result, spec)
+
+
+def test_screen_draws_what_the_full_run_draws(spec):
+    model = size.load_parasitics()
+    item = size.design(6, 3, 19.845, 8, 48, model)
+    screened = size.evaluate(spec, 6, [item], size.SCREEN_SEEDS, runs=("edge_plugged", "edge_unplugged",
+                                                                       "low_plugged"))[0][0]
+    full = size.evaluate(spec, 6, [item], size.SEEDS[:3])[0][0]
+    # the FFT of a larger batch may round in another order
+    assert screened["sndr_db"]["seeds"][0] == pytest.approx(full["sndr_db"]["seeds"][0], rel=1e-12)
+    assert screened["gain_edge_db"]["seeds"][0] == pytest.approx(full["gain_edge_db"]["seeds"][0], rel=1e-12)
+    assert full["sndr_db"]["worst"] <= screened["sndr_db"]["worst"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_takes_the_least_total_that_meets(spec, order):
+    small_failing = (candidate(2, 8, 40, 9.245), figures(56.0, 10.5))
+    small = (candidate(3, 8, 48, 19.845), figures(59.0, 11.2))
+    large = (candidate(4, 16, 96, 34.445), figures(60.0, 12.0))
+    pool = [small_failing, large, small][::order]
+    assert size.choose(pool, spec) == small
+    assert size.choose([small_failing], spec) is None
+
+
+def test_choose_needs_every_seed(spec):
+    screened_only = (candidate(3, 8, 48, 19.845), figures(59.0, 11.2, seeds=1))
+    assert size.choose([screened_only], spec) is None
+
+
+@pytest.mark.parametrize("sndr, gain, expected", [
+    (55.0, 11.0, True), (55.0 - 1e-9, 11.0, False), (55.0, 11.0 - 1e-9, False), (70.0, 10.99, False),
+])
+def test_meets_the_rows_with_margin(spec, sndr, gain, expected):
+    assert size.meets(figures(sndr, gain), spec) is expected
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_candidate_is_the_nearest_miss(spec, order):
+    near = (candidate(3, 8, 48, 19.845), figures(54.5, 10.9))
+    far = (candidate(2, 8, 40, 9.245), figures(50.0, 11.5))
+    assert size.best_candidate([near, far][::order], [], spec) is near
+
+
+def test_candidates_run_least_total_first():
+    model = size.load_parasitics()
+    forward = size.candidates(6, {2: 9.245, 3: 19.845}, model)
+    backward = size.candidates(6, {3: 19.845, 2: 9.245}, model)
+    assert [(c["width_um"], c["b"], c["c"]) for c in forward] == [(c["width_um"], c["b"], c["c"]) for c in backward]
+    totals = [c["total_pf"] for c in forward]
+    assert totals == sorted(totals)
+    assert forward[0]["total_pf"] == pytest.approx(9.245 * (64 + 4 + 8) / 1000)
+    assert all(c["b"] % size.B_STEP == 0 and c["c"] % size.C_STEP == 0 for c in forward)
+
+
+def test_wiring_term_by_hand():
+    term = {"fixed_ff": 1.0, "per_um_ff": 0.5, "count": "c", "count_ff": 0.1, "count_um_ff": 0.02,
+            "count_um2_ff": 0.001}
+    assert size.wiring_ff(term, 3, 8, 48) == pytest.approx(1 + 1.5 + 48 * (0.1 + 0.06 + 0.009))
+    assert size.wiring_ff(dict(term, count="b"), 3, 8, 48) == pytest.approx(1 + 1.5 + 8 * (0.1 + 0.06 + 0.009))
+    assert size.wiring_ff(dict(term, count="none"), 3, 8, 48) == pytest.approx(2.5)
+
+
+def test_c_p_holds_s4_wiring_and_comparator():
+    model = size.load_parasitics()
+    item = size.design(6, 3, 19.845, 8, 48, model)
+    lumps = item["lumps_ff"]
+    assert size.c_p_ff(item) == pytest.approx(lumps["g"]["device"] + lumps["g"]["wiring"]
+                                              + model["devices"]["comparator"]["ff"])
+    assert item["units"]["g"] == pytest.approx(size.c_p_ff(item) / 19.845)
+
+
+def test_timing_follows_the_rate(spec):
+    assert size.timing(spec) == pytest.approx({"period": 250, "sample": 60, "redistribute": 20, "convert": 170})
+    limit = (1 - size.SAMPLE_SHARE) / (size.REDISTRIBUTE_NS * 1e-9)
+    size.timing(dict(spec, rate_hz=limit * 0.999))
+    with pytest.raises(size.SizeError, match="rate_hz"):
+        size.timing(dict(spec, rate_hz=limit * 1.001))
+
+
+def test_unit_capacitance_by_hand(tmp_path):
+    # the kit model: 2 fF/um2 over the drawn side plus 0.15 um
+    found = size.unit_capacitances([3, 4], "sky130A", tmp_path)
+    assert found[3] == pytest.approx(2 * 3.15 ** 2, rel=5e-4)
+    assert found[4] == pytest.approx(2 * 4.15 ** 2, rel=5e-4)
+
+
+def test_unit_capacitance_needs_its_kit_and_tool(tmp_path, monkeypatch):
+    with pytest.raises(size.SizeError, match="no model library"):
+        size.unit_capacitances([4], "nokit", tmp_path)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(size.SizeError, match="ngspice is not installed"):
+        size.unit_capacitances([4], "sky130A", tmp_path)
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(size.SizeError, match="PDK_ROOT"):
+        size.unit_capacitances([4], "sky130A", tmp_path)
+
+
+@pytest.mark.parametrize("printed, message", [
+    ("unit4 = garbage\n", "printed 'garbage'"), ("nothing\n", "no capacitance"), ("unit4 = -1e-15\n", "measured"),
+])
+def test_unit_capacitance_refuses_a_garbled_log(tmp_path, monkeypatch, printed, message):
+    monkeypatch.setattr(subprocess, "run", lambda *a, **k: subprocess.CompletedProcess(a, 0, printed, ""))
+    with pytest.raises(size.SizeError, match=message):
+        size.unit_capacitances([4], "sky130A", tmp_path)
+
+
+def test_unit_capacitance_refuses_a_failed_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(subprocess, "run", lambda *a, **k: subprocess.CompletedProcess(a, 1, "", "error"))
+    with pytest.raises(size.SizeError, match="failed"):
+        size.unit_capacitances([4], "sky130A", tmp_path)
+
+
+@pytest.mark.parametrize("part, change, message", [
+    ("wiring", lambda data: data.pop("g"), "g is missing"),
+    ("wiring", lambda data: data["top"].update(fixed_ff="1"), "fixed_ff is not a number"),
+    ("wiring", lambda data: data["g"].update(count="d"), "count"),
+    ("wiring", lambda data: data["g"].pop("source"), "no source"),
+    ("devices", lambda data: data.pop("comparator"), "comparator"),
+    ("devices", lambda data: data["g"].update(ff=-1.0), "negative"),
+    ("devices", lambda data: data["g"].update(ff=float("nan")), "not a number"),
+])
+def test_garbled_parasitic_model_fails(tmp_path, part, change, message):
+    paths = {"wiring": size.WIRING, "devices": size.DEVICES}
+    copies = {}
+    for name, path in paths.items():
+        data = yaml.safe_load(path.read_text())
+        if name == part:
+            change(data)
+        copies[name] = tmp_path / f"{name}.yaml"
+        copies[name].write_text(yaml.safe_dump(data))
+    with pytest.raises(size.SizeError, match=message):
+        size.load_parasitics(copies["wiring"], copies["devices"])
+
+
+def test_missing_parasitic_model_fails(tmp_path):
+    with pytest.raises(size.SizeError, match="cannot read"):
+        size.load_parasitics(tmp_path / "wiring.yaml", size.DEVICES)
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data.pop("osr"),
+    lambda data: data.update(kit="nokit"),
+    lambda data: data["supply_v"].update(min=2.0),
+    lambda data: data.update(band_hz=250e3),
+])
+def test_a_bad_spec_writes_nothing(root, tmp_path, change):
+    data = yaml.safe_load((root / REFERENCE).read_text())
+    change(data)
+    path = tmp_path / "spec.yaml"
+    path.write_text(yaml.safe_dump(data))
+    out = tmp_path / "out"
+    result = CliRunner().invoke(cli.main, ["size", str(path), "--out", str(out)])
+    assert result.exit_code == 2
+    assert "error:" in result.output
+    assert not out.exists()
+
+
+def test_a_spec_that_no_candidate_meets_writes_nothing(root, tmp_path, monkeypatch):
+    monkeypatch.setattr(size, "B_MOST", 8)
+    monkeypatch.setattr(size, "C_MOST", 16)
+    data = yaml.safe_load((root / REFERENCE).read_text())
+    data["figures"]["sndr_db"] = 70
+    path = tmp_path / "spec.yaml"
+    path.write_text(yaml.safe_dump(data))
+    out = tmp_path / "out"
+    result = CliRunner().invoke(cli.main, ["size", str(path), "--out", str(out)])
+    assert result.exit_code == 1
+    assert "no candidate meets" in result.output and "the best, unit" in result.output
+    assert not out.exists()
