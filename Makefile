@@ -31,10 +31,11 @@ build/layout/sizing.tcl: $(RECORD) $(BIN)/bazshapesizer
 	mkdir -p build/layout
 	$(BIN)/bazshapesizer record $(RECORD) --out $@
 
-build/layout/nssar_ns.gds: $(wildcard layout/*.tcl) build/layout/sizing.tcl
+build/layout/nssar_ns.gds: $(wildcard layout/*.tcl) layout/check.sh build/layout/sizing.tcl
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nssar_ns.tcl < /dev/null > build/layout/nssar_ns.log 2>&1 \
-		|| { tail -n 40 build/layout/nssar_ns.log; exit 1; }
+		|| { tail -n 40 build/layout/nssar_ns.log; rm -f $@; exit 1; }
+	layout/check.sh $(MAGICRC)
 	test -s $@
 
 # switch capacitance that the record's device estimates come from

@@ -187,6 +187,15 @@ def draw_and_extract(unit, b, c, work, pdk):
         if row["refused"]:
             return row
     _require(status, "magic", folder, log)
+
+    # the layout's own DRC check, which reruns Magic when it crashes
+    check = "build/layout/check.log"
+    status = _run(["bash", "layout/check.sh", str(kit / "magic" / f"{pdk}.magicrc")], folder, "check.out", env)
+    if status == 1:
+        row["refused"] = refusal((folder / check).read_text())
+        if row["refused"]:
+            return row
+    _require(status, "the DRC check", folder, "check.out")
     gds = folder / "build" / "layout" / "nssar_ns.gds"
     if not gds.is_file() or gds.stat().st_size == 0:
         raise GWiringError(f"{name}: magic wrote no layout, see {folder / log}")

@@ -370,23 +370,6 @@ proc build {} {
         load $cell
         save $cell
     }
-
-    # Magic's hierarchical check can crash in its interaction pass, so the
-    # check runs on a flat copy, as the sign-off's own Magic run does.
-    flatten nssar_ns_flat
-    load nssar_ns_flat
-    select top cell
-    drc style drc(full)
-    drc euclidean on
-    drc on
-    drc check
-    drc catchup
-    set errors [drc list count total]
-    if {$errors > 0} {
-        puts [drc listall why]
-        file delete nssar_ns.gds
-        fail "Magic finds $errors DRC errors"
-    }
 }
 
 # Magic saves crash backups on a timer and checks DRC in the background

@@ -40,19 +40,27 @@ signoff/nssar.limits.toml, a locked copy that is never edited here.
 
 | cell | contents | state |
 |---|---|---|
-| nssar_ns | bC0, cC0 and the switches S1 to S4 of both sides, g shielded | drawn; DRC, LVS and extraction pass, and the network bench meets its rows |
+| nssar_ns | bC0, cC0 and the switches S1 to S4 of both sides, g shielded, with units of 3 um, b = 8 and c = 48 | drawn; its own DRC check, LVS and extraction pass, and the network bench meets its rows |
 
 The sizing record design/sizing.json holds every value that the generators read. Its
-sources are given in design/sizing.rst.
+sources are given in design/sizing.rst. Its unit, b, c and parasitic estimates are those
+that `bazshapesizer size specs/audio_band_4ms.yaml` chooses, and a test holds them equal.
+
+The drc check of the sign-off stands open with a reason that starts with 'tool:'. Magic
+segfaults now and then in its DRC of this cell with 3 um units, and a run that crashes
+gives no verdict. The layout's own check of Magic's full rules, layout/check.sh, stands in
+and runs Magic again after a crash (layout/README.md).
 
 | path | contents |
 |---|---|
 | xschem/ | schematics, with literal device sizes |
 | layout/ | Magic Tcl scripts that draw the layouts into build/layout |
+| specs/ | converter specifications, the reference one first |
 | benches/ | the benches that signoff runs |
-| bazshapesizer/decks/ | the ngspice decks that the benches and the ntf command fill in |
-| bazshapesizer/ | the Python package |
+| bazshapesizer/decks/ | the ngspice decks that the benches and the commands fill in |
+| bazshapesizer/ | the Python package, with the parasitic model that `size` reads |
 | signoff/ | the sign-off configuration, the specification, the open items and the CI budget |
+| design/ | the sizing record, its sources, and the device and wiring studies |
 | doc/ | the design review table |
 | tests/ | unit tests, their inputs in tests/cases and the planted faults in tests/faults |
 
@@ -71,24 +79,141 @@ from the extracted wiring, and the worst errors:
 | zero_error | largest absolute difference between the fitted and the predicted zero |
 | attenuation_error_pct | largest difference between the fitted and the predicted attenuation, in percent |
 
-In `signoff run signoff/nssar.toml` on the extracted cell, the bench reads at tt:
+In `signoff run signoff/nssar.toml` on the extracted cell of the commit that added the
+`size` command, the bench reads at tt:
 
 | value | zero | attenuation |
 |---|---|---|
-| predicted from the sizing record | 0.8810 | 8.683 |
-| predicted from the extracted wiring | 0.8801 | 8.656 |
-| measured, full scale, p and n | 0.8809, 0.8812 | 8.660, 8.673 |
-| measured, top at mid-supply, p and n | 0.8797, 0.8797 | 8.696, 8.697 |
+| predicted from the sizing record | 0.8648 | 7.994 |
+| predicted from the extracted wiring | 0.8648 | 7.994 |
+| measured, full scale, p and n | 0.8662, 0.8665 | 8.010, 8.034 |
+| measured, top at mid-supply, p and n | 0.8637, 0.8637 | 8.067, 8.069 |
 
-Over the five corners the worst zero error is 0.0017 at ff_cold and the worst attenuation
-error is 0.72 % at ss_cold.
+Over the five corners the worst zero error is 0.0022 and the worst attenuation error is
+1.69 %, both at ff_cold. The prediction adds the plate A to plate B coupling of the record
+to b, since it lies across bC0.
 
 ## Command line
 
 | command | does |
 |---|---|
+| `bazshapesizer size SPEC --out DIR` | chooses the unit capacitor, b and c for a specification with the behavioural loop |
 | `bazshapesizer ntf --bits N --b B --c C` | NTF zero, attenuation and comparator resolution from the charge equations and from an ideal-switch deck, with the stability check |
 | `bazshapesizer record RECORD --out FILE` | writes a sizing record as Tcl variables for the layout scripts |
+
+### size
+
+`size` reads a converter specification, checks it, and chooses the unit capacitor, b and c
+with the behavioural loop of the converter. It writes nothing until the search has ended.
+The switches, the comparator and the sampler are not sized by `size` yet.
+
+    bazshapesizer size specs/audio_band_4ms.yaml --out build/nssar
+
+The specification is a YAML file:
+
+| key | reference value | meaning |
+|---|---|---|
+| `name` | audio_band_4ms | name of the sizing, letters, digits and underscores |
+| `kit` | sky130 | the kit, which must be under `PDK_ROOT` (sky130A) |
+| `bits` | 6 | SAR bits N, 1 to 12 |
+| `osr` | 10 | oversampling ratio, above 1 |
+| `rate_hz` | 4.0e+6 | conversion rate |
+| `band_hz` | 200.0e+3 | signal band, equal to rate_hz / 2 / osr |
+| `supply_v` | min 1.62, nominal 1.8, max 1.98 | supply and reference range in V |
+| `temperature_c` | min -40, max 125 | temperature range |
+| `tone` | level_dbfs -1, band_edge_hz 191.47e+3, low_hz 20.0e+3 | test tones and their level |
+| `figures` | sndr_db 54, shaping_gain_db 10, power_uw 80, comparator_noise_uv 300, comparator_kickback_uv 100, area_mm2 0.12 | what the converter must meet |
+
+PyYAML reads an exponent without a sign, as in `4.0e6`, as a string, so the file writes
+`4.0e+6`. A missing, unknown or garbled key, a value out of range, a band that disagrees
+with the rate and the OSR, an inverted range and a kit that is not on the machine are each
+refused with a message that names the key.
+
+#### Behavioural loop
+
+bazshapesizer.loop runs the differential converter conversion by conversion, many runs at
+once as one numpy array. Its network gains come from bazshapesizer.network, the same charge
+equations that the network bench predicts with, including the parasitic lumps. Each
+conversion samples the input, redistributes, makes N decisions and switches one group after
+each decision, the last one included, so the residue left on g is the quantization error.
+The loop carries:
+
+| term | where it enters |
+|---|---|
+| bit weights of each side | the g step of each decision, ideal or as measured |
+| comparator noise and offset | each decision |
+| kickback | a step on the stored residue that follows the last decision |
+| kT/C of the DAC sampling and of the bC0 reset | the sampled input |
+| kT/C of S4 opening | the stored residue |
+
+Each seed draws its own noise and the phase of the tone, the same in any batch. The
+unplugged array is the same loop with cC0 removed and its parasitic left on g.
+
+#### Coherent FFT
+
+bazshapesizer.spectrum places a tone on the nearest bin with an odd index prime to the
+record length, takes the FFT with no window, and sums the noise and distortion over the
+bins below the band edge, DC and the signal bin excluded. At 8192 points and 4 MS/s,
+191.47 kHz becomes 191.89 kHz on bin 393 and 20 kHz becomes 20.02 kHz on bin 41. A
+frequency that is not on such a bin is refused.
+
+#### Search
+
+The candidates are square cap_mim_m3_1 units of 2 to 6 um, b from 4 to 64 in steps of 4 and
+c from 8 to 512 in steps of 8. The steps are those that the layout draws, in columns of 4
+and 8. Each runs on 8192 points at the worst conditions of the specification: the lowest
+supply for the signal, the highest temperature for kT/C, the comparator noise and kickback
+at their figures (the kickback away from the side that the last decision found higher,
+which costs more gain of the two senses), and no offset.
+
+| figure | taken as |
+|---|---|
+| SNDR | the lower of the band-edge tone and the low tone, on each seed |
+| shaping gain | in-band noise of the unplugged array over that of the plugged array, same seed, at the band-edge tone |
+| shaping gain at the low tone | printed, gates nothing |
+
+A candidate meets the figures when its worst of 30 seeds clears both the SNDR and the
+shaping gain by 1 dB. `size` walks the candidates from the least total capacitance a side,
+C0 (2^N + b + c), up. Each block runs on the first seed alone, and only a candidate that
+meets the figures there runs all 30, since the worst of 30 is never above the first. The
+first candidate to meet the figures on all seeds is chosen.
+
+The parasitic model holds each node's capacitance in fF, not in units of C0. Its device
+parts are bazshapesizer/devices.yaml, with an estimate of the comparator input on g. Its
+wiring parts are bazshapesizer/wiring.yaml, which `make g-wiring` fits to extractions of
+nssar_ns drawn at 20 sizes. The wiring on g has a fixed part and a part that grows with the
+cC0 block, whose straps stay on g when cC0 is unplugged. The unit capacitance of each width
+is measured in ngspice at tt.
+
+`size` also reports the c_p headroom: it adds capacitance to g in steps of an eighth of
+c_p and gives the largest addition at which every seed still meets both rows without the
+margin.
+
+| file | contents |
+|---|---|
+| sizing.json | spec name, bits, unit, b, c, the parasitic estimates with the model and its sources, the timing, and the list of sections not sized yet |
+| size_report.txt | conditions, search, chosen sizing, its figures and c_p headroom, and the candidates that ran on all seeds |
+| candidates.csv | every candidate that ran, with its seeds and figures |
+| spectrum.png | output spectra of the chosen sizing on the first seed, plugged and unplugged, at both tones |
+
+| exit status | meaning |
+|---|---|
+| 0 | a sizing was chosen and written |
+| 1 | no candidate meets the figures (the message gives the nearest), or a run failed |
+| 2 | the specification or an argument is refused |
+
+On the reference specification it chooses 3 um units of 19.845 fF, b = 8 and c = 48,
+2.381 pF a side, with c_p of 34.9 fF (1.76 units). Its worst of 30 seeds reads an SNDR of
+59.13 dB and a shaping gain of 11.25 dB, and the gain at 20 kHz reads 7.37 dB. Every seed
+still meets both rows with c_p grown by 39.2 fF. The plan's start point, 4 um units with
+b = 16 and c = 96, holds 6.06 pF a side. These figures are from
+`bazshapesizer size specs/audio_band_4ms.yaml --out build/nssar` on the commit that added
+the command.
+
+`make size-benchmark` times `size` on the reference specification, best of three, and one
+loop run of 30 seeds on 8192 points with its FFT, best of five, both on one core with one
+BLAS thread. In its run on an idle machine of eight cores, on the commit that added the
+command, `size` took 24.6 seconds and the loop run 0.39 seconds.
 
 ### ntf
 
