@@ -360,11 +360,11 @@ def size(spec, kit_folder):
     if chosen is None:
         result["best"] = best_candidate(evaluated, screened, spec)
         return result
-    item = chosen[0]
-    final, codes, slots = evaluate(spec, spec["bits"], [item], SEEDS)
-    result["final"] = final[0]
-    result["codes"] = {run: codes[[i for i, slot in enumerate(slots) if slot[1] == run and slot[2] == SEEDS[0]][0]]
-                       for run in ("edge_plugged", "edge_unplugged", "low_plugged", "low_unplugged")}
+    item, result["final"] = chosen
+
+    # the first seed again, for the spectra of the plot
+    _, codes, slots = evaluate(spec, spec["bits"], [item], SEEDS[:1])
+    result["codes"] = {run: codes[index] for index, (_, run, _) in enumerate(slots)}
     result["headroom"] = headroom(spec, item)
     return result
 
@@ -464,7 +464,9 @@ def report(result):
               f"  SNDR, lower of the two tones    {_figure(final, 'sndr_db')}",
               f"  shaping gain at the band edge   {_figure(final, 'gain_edge_db')}",
               f"  shaping gain at the low tone    {_figure(final, 'gain_low_db')}   gates nothing", ""]
-    if room["missed_ff"] is None:
+    if room["held_ff"] is None:
+        grow = "nothing, since a seed misses a row at its own c_p"
+    elif room["missed_ff"] is None:
         grow = f"at least {room['held_ff']:.1f} fF"
     else:
         grow = f"{room['held_ff']:.1f} fF, and misses at {room['missed_ff']:.1f} fF"

@@ -266,3 +266,17 @@ def test_a_spec_that_no_candidate_meets_writes_nothing(root, tmp_path, monkeypat
     assert result.exit_code == 1
     assert "no candidate meets" in result.output and "the best, unit" in result.output
     assert not out.exists()
+
+
+@pytest.mark.parametrize("sndr, gain, held, missed", [(30.0, 1.0, 2.0, None), (70.0, 10.0, None, 0.0),
+                                                     (54.0, 10.0, 1.0, 2.0)])
+def test_headroom_ladder_ends_where_a_row_is_missed(spec, sndr, gain, held, missed):
+    item = size.design(6, 3, 19.845, 8, 48, size.load_parasitics())
+    c_p = size.c_p_ff(item)
+    easy = copy.deepcopy(spec)
+    easy["figures"].update(sndr_db=sndr, shaping_gain_db=gain)
+    room = size.headroom(easy, item, steps=2)
+    assert room["c_p_ff"] == pytest.approx(c_p)
+    assert room["step_ff"] == pytest.approx(c_p)
+    assert room["held_ff"] == (None if held is None else pytest.approx(held * c_p))
+    assert room["missed_ff"] == (None if missed is None else pytest.approx(missed * c_p))
