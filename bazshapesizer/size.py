@@ -20,6 +20,10 @@ SCREEN_SEEDS = SEEDS[:1]
 MARGIN_DB = 1.0
 BLOCK = 96
 
+# The unplugged array is barely dithered, and its in-band noise swings by about 2 dB as the
+# level moves by 0.5 %. The level spread of the reported figure covers more than one swing.
+LEVEL_SPREAD = 0.015
+
 UNIT_DEVICE = "sky130_fd_pr__cap_mim_m3_1"
 UNITS_UM = tuple(range(2, 7))
 B_STEP = 4
@@ -203,19 +207,21 @@ def tones(spec):
     return placed
 
 
-def stimulus(amplitude, frequency, rate, seed):
-    """A coherent tone whose phase the seed draws."""
+def stimulus(amplitude, frequency, rate, seed, spread=0.0):
+    """A coherent tone whose phase the seed draws, and its level within the relative spread."""
     phase = np.random.default_rng((seed, 1)).uniform(0, 2 * np.pi)
-    return amplitude * np.sin(2 * np.pi * frequency * np.arange(POINTS) / rate + phase)
+    scale = 1 + np.random.default_rng((seed, 2)).uniform(-spread, spread) if spread else 1.0
+    return scale * amplitude * np.sin(2 * np.pi * frequency * np.arange(POINTS) / rate + phase)
 
 
-def evaluate(spec, bits, items, seeds, runs=("edge_plugged", "edge_unplugged", "low_plugged", "low_unplugged")):
+def evaluate(spec, bits, items, seeds, runs=("edge_plugged", "edge_unplugged", "low_plugged", "low_unplugged"),
+             spread=0.0):
     """Runs the loop for each candidate and seed, and gives each candidate's figures per seed."""
     where = conditions(spec)
     placed = tones(spec)
     batch = loop.Batch(bits)
     slots = []
-    inputs = {(tone, seed): stimulus(where["amplitude_v"], placed[tone], spec["rate_hz"], seed)
+    inputs = {(tone, seed): stimulus(where["amplitude_v"], placed[tone], spec["rate_hz"], seed, spread)
               for tone in placed for seed in seeds}
     for item in items:
         for run in runs:
@@ -362,6 +368,10 @@ def size(spec, kit_folder):
         return result
     item, result["final"] = chosen
 
+    spread, _, _ = evaluate(spec, spec["bits"], [item], SEEDS, runs=("edge_plugged", "edge_unplugged"),
+                            spread=LEVEL_SPREAD)
+    result["level_spread"] = spread[0]
+
     # the first seed again, for the spectra of the plot
     _, codes, slots = evaluate(spec, spec["bits"], [item], SEEDS[:1])
     result["codes"] = {run: codes[index] for index, (_, run, _) in enumerate(slots)}
@@ -460,10 +470,14 @@ def report(result):
               f"zero {net['zero']:.4f}, attenuation {net['attenuation']:.3f}, "
               f"unplugged zero {net['unplugged_zero']:.4f}", ""]
 
-    lines += ["figures of the chosen sizing          mean   worst",
-              f"  SNDR, lower of the two tones    {_figure(final, 'sndr_db')}",
-              f"  shaping gain at the band edge   {_figure(final, 'gain_edge_db')}",
-              f"  shaping gain at the low tone    {_figure(final, 'gain_low_db')}   gates nothing", ""]
+    rows = [("SNDR, lower of the two tones", final, "sndr_db", ""),
+            ("shaping gain at the band edge", final, "gain_edge_db", ""),
+            ("shaping gain at the low tone", final, "gain_low_db", "   gates nothing"),
+            (f"shaping gain, level within {100 * LEVEL_SPREAD:g} %", result["level_spread"], "gain_edge_db",
+             "   gates nothing")]
+    lines += [f"{'figures of the chosen sizing':<34}    mean   worst"]
+    lines += [f"  {label:<32}{_figure(figures_, key)}{note}" for label, figures_, key, note in rows]
+    lines += [""]
     if room["held_ff"] is None:
         grow = "nothing, since a seed misses a row at its own c_p"
     elif room["missed_ff"] is None:

@@ -22,11 +22,16 @@ C_COLUMNS = 8
 B_COLUMNS = 4
 FIT_WIDTHS = (2, 3, 4, 5, 6)
 FIT_SIZES = ((8, 48), (16, 48), (16, 96), (32, 96))
+GRID_CASES = tuple((unit, b, c) for unit in FIT_WIDTHS for b, c in FIT_SIZES)
+
+# toward the ends of the b and c that size searches, so that the count terms are fitted beyond the grid
+EDGE_CASES = ((2, 8, 16), (4, 8, 16), (6, 8, 16), (2, 16, 256), (4, 16, 256), (6, 16, 256), (4, 4, 48), (4, 64, 48))
+FIT_CASES = GRID_CASES + EDGE_CASES
 
 # 8 um stays in the table but out of the fits, because the g wiring per cC0
 # unit steps up between 7 and 8 um for a reason not yet found.
 EXTRA_CASES = ((8, 16, 48), (8, 16, 96))
-CASES = tuple((unit, b, c) for unit in FIT_WIDTHS for b, c in FIT_SIZES) + EXTRA_CASES
+CASES = FIT_CASES + EXTRA_CASES
 MOST_JOBS = 3
 
 ARRAYS = {"CB": "b", "CC": "c"}
@@ -267,8 +272,16 @@ def node_fits(points, counted):
     return [dict(quadratic, used=kept), dict(linear, used=not kept)]
 
 
+def _in_group(row, group):
+    return (row["unit"], row["b"], row["c"]) in group
+
+
+def fitted_rows(rows):
+    return [row for row in rows if row["sides"] and _in_group(row, FIT_CASES)]
+
+
 def fits(rows):
-    fitted = [row for row in rows if row["sides"] and row["unit"] in FIT_WIDTHS]
+    fitted = fitted_rows(rows)
     found = []
     for node in MODEL_NODES:
         count = COUNTS[node]
@@ -284,19 +297,33 @@ def _listed(items):
 
 
 def source(rows):
-    """One sentence that names the cases behind the fits and how they were made."""
-    fitted = [row for row in rows if row["sides"] and row["unit"] in FIT_WIDTHS]
-    if not fitted:
-        raise GWiringError("no case was drawn at a fitted width")
-    widths = sorted({row["unit"] for row in fitted})
-    sizes = sorted({(row["b"], row["c"]) for row in fitted})
-    drawn = {(row["unit"], row["b"], row["c"]) for row in fitted}
-    missing = [case_name(unit, b, c) for unit in widths for b, c in sizes if (unit, b, c) not in drawn]
-    text = (f"Mean of both sides of nssar_ns, drawn with layout/nssar_ns.tcl at unit widths {_listed(widths)} um, "
-            f"each at (b, c) of {_listed(f'({b}, {c})' for b, c in sizes)}")
-    if missing:
-        text += f" except {_listed(missing)}"
-    return text + f", and extracted with {EXTRACT}."
+    """One sentence that names the grid and then the edge cases behind the fits, and how they were made."""
+    if not fitted_rows(rows):
+        raise GWiringError("no case of the fits was drawn")
+    parts = []
+
+    # grid cases, named by width and size
+    grid = [row for row in rows if _in_group(row, GRID_CASES)]
+    if grid:
+        widths = sorted({row["unit"] for row in grid})
+        sizes = sorted({(row["b"], row["c"]) for row in grid})
+        drawn = {(row["unit"], row["b"], row["c"]) for row in grid if row["sides"]}
+        missing = [case_name(unit, b, c) for unit in widths for b, c in sizes if (unit, b, c) not in drawn]
+        parts.append(f"at unit widths {_listed(widths)} um, each at (b, c) of "
+                     f"{_listed(f'({b}, {c})' for b, c in sizes)}" + (f" except {_listed(missing)}" if missing else ""))
+
+    # edge cases, named by size with their widths
+    edges = [row for row in rows if _in_group(row, EDGE_CASES)]
+    if edges:
+        groups = {}
+        for row in edges:
+            groups.setdefault((row["b"], row["c"]), set()).add(row["unit"])
+        named = [f"({b}, {c}) at {_listed(sorted(groups[b, c]))} um" for b, c in sorted(groups)]
+        missing = [row["case"] for row in edges if not row["sides"]]
+        parts.append(("then " if grid else "") + f"at the edge cases {_listed(named)}"
+                     + (f" except {_listed(missing)}" if missing else ""))
+    return (f"Mean of both sides of nssar_ns, drawn with layout/nssar_ns.tcl {', '.join(parts)}, "
+            f"and extracted with {EXTRACT}.")
 
 
 def significant(value):
@@ -341,8 +368,9 @@ def table(rows, found):
             cells.append(f"not drawn: {row['refused']}")
         lines.append("  ".join(cells))
 
-    lines += ["", f"Fits of the mean of both sides over unit widths {_listed(FIT_WIDTHS)} um to",
-              "fixed + slope * w + count * (alpha + beta * w + gamma * w^2), in fF with w in um. The model takes",
+    lines += ["", "Fits of the mean of both sides over the grid and the edge cases, at unit widths "
+              f"{_listed(FIT_WIDTHS)} um,",
+              "to fixed + slope * w + count * (alpha + beta * w + gamma * w^2), in fF with w in um. The model takes",
               f"the linear form unless gamma lowers the largest residual by more than {GAMMA_GAIN_FF:g} fF.", "",
               "  ".join(f"{head:>9}" for head in ("node", "count", "form", "fixed", "slope", "alpha", "beta", "gamma",
                                                   "residual", "used")) + "  worst case"]

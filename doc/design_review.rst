@@ -6,7 +6,10 @@ kind of failure: ordinary operation, limits and mode changes, and the budgets. T
 findings are R1 to R8. A second reading of the plan and the specification added the cases
 C1 to C3, which were worked on paper and not simulated. The work planned after the network
 cell was reviewed by one more reviewer, who ran a behavioural loop of its own. Those
-findings are R9 to R13. Each row gives the failing case,
+findings are R9 to R13. The change that let ``size`` choose the unit, b and c, and moved the
+reference sizing to 3 um units with b = 8 and c = 48, was reviewed by one reviewer who had
+only the requirements and the changed plan and ran a behavioural model of its own. Its
+findings are R14 to R19, with the failing cases as the project's own runs give them. Each row gives the failing case,
 its severity, the fix, and the test or run that covers it. Where that test belongs to a
 part that is not built yet, the row says so, and the part stands on the list of open items.
 
@@ -176,3 +179,66 @@ part that is not built yet, the row says so, and the part stands on the list of 
      - Groups of two or more units share the centre, and the four single units sit
        point-symmetric about it.
      - Not built yet: the DAC array nssar_dac.
+   * - R14
+     - The shaping gain moves with the input level, because the unplugged 6-bit array is
+       barely dithered and its in-band noise swings by about 2 dB as the level moves by
+       0.5 %, while the plugged array's noise stays within 1 dB. The chosen sizing reads a
+       worst-of-10 gain of 11.32 dB at -1 dBFS, 8.82 dB with the level 1 % lower and 9.56 dB
+       with it 0.5 % higher (``test_unplugged_reference_swings_with_the_level``). With the
+       level drawn within 1.5 % on each seed, ``size`` reports a worst-of-30 gain of
+       8.85 dB. The reviewer's model, which leaves out the top-plate parasitic and so
+       scales the input by 0.55 %, read 8.5 to 9.0 dB at -1 dBFS. The parasitics of the
+       extracted converter set where on this swing the sndr bench lands.
+     - high
+     - Not mended. The search holds the rows at -1 dBFS as the plan asks, and ``size``
+       prints the gain with the level drawn within 1.5 % as a figure that gates nothing.
+       No search was run against that figure. How the gain against a tonal reference is
+       judged needs a decision in the plan, and a tighter kickback budget raises the gain
+       (R10, R16).
+     - ``test_chosen_sizing_holds_its_gain_over_the_input_level`` in tests/test_size.py,
+       a listed miss. The shaping_gain rows stay open.
+   * - R15
+     - Magic 8.3.629 segfaults in the sign-off's DRC of nssar_ns with 3 um units in 7 of 14
+       runs, in the check of rule capm.11, and the drc check then ends in an error. In such
+       a run the result of the kit's KLayout deck is not judged either. With 4 um units it
+       did not crash in 10 runs.
+     - medium
+     - The drc check stands open with a reason that starts with 'tool:'. The layout's own
+       check of Magic's full rules on the flattened cell stands in, and runs Magic again
+       after a crash, three times at most. The reviewer's proposal to return to 4 um units
+       is not taken, because a larger unit to avoid a fault of the tool would take 2.5
+       times the capacitance.
+     - tests/test_layout_check.py, and the row of signoff/pending.
+   * - R16
+     - The residue capacitance on g falls from 3.4 pF to 0.99 pF, so the 100 uV kickback
+       budget allows 99 aC of charge a side, where the old sizing allowed 335 aC. The
+       comparator's input devices, sized for 300 uV of noise, set that charge.
+     - medium
+     - The comparator's kickback is to be budgeted as charge on the record's capacitance on
+       g, and its bench holds the step below 100 uV on the drawn design.
+     - Not built yet: the comparator and its bench.
+   * - R17
+     - The worst attenuation error of the network cell is 1.69 % against the 3 % row. The
+       comparator input adds about 0.007 to the attenuation per fF, so a comparator input
+       about 15 fF away from the 12.5 fF estimate would use the rest of the row once the
+       comparator loads g.
+     - low
+     - The comparator's extracted input capacitance replaces the estimate in the parasitic
+       model once the comparator is drawn.
+     - Not built yet: the comparator.
+   * - R18
+     - The wiring model was fitted at c = 48 and 96 and b = 8 to 32 only, so nothing tested
+       that the wiring stays linear in the count over the search's c = 8 to 512 and
+       b = 4 to 64. The runner-up with c = 40 lay outside the fitted range.
+     - low
+     - The study also draws and extracts c = 16 and 256 and b = 4 and 64, and the fits
+       include them.
+     - The edge rows and the residuals of design/g_wiring.txt, from ``make g-wiring``.
+   * - R19
+     - S4's off-leakage discharges g while it holds the residue, about 60 ns. With the
+       residue capacitance of 0.99 pF, 1 nA moves g by 61 uV, close to the kickback budget,
+       and the loop has no term for it.
+     - low
+     - The switch work measures S4's off-leakage at the hot corners, and the loop takes it
+       as a step on the stored residue.
+     - Not built yet: the switches bench.

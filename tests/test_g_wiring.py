@@ -212,19 +212,40 @@ def rows(study):
 
 def test_grid_covers_every_fitted_width_and_keeps_8_um_apart(study):
     for unit in study.FIT_WIDTHS:
-        assert {(b, c) for u, b, c in study.CASES if u == unit} == set(study.FIT_SIZES)
+        assert {(b, c) for u, b, c in study.GRID_CASES if u == unit} == set(study.FIT_SIZES)
+    assert study.CASES == study.GRID_CASES + study.EDGE_CASES + study.EXTRA_CASES
+    assert study.FIT_CASES == study.GRID_CASES + study.EDGE_CASES
     assert {case for case in study.CASES if case[0] not in study.FIT_WIDTHS} == {(8, 16, 48), (8, 16, 96)}
+
+
+def test_edge_cases_reach_past_the_grid_at_fitted_widths(study):
+    assert set(study.EDGE_CASES) == {(2, 8, 16), (4, 8, 16), (6, 8, 16), (2, 16, 256), (4, 16, 256), (6, 16, 256),
+                                     (4, 4, 48), (4, 64, 48)}
+    assert len(study.EDGE_CASES) == 8 and not set(study.EDGE_CASES) & set(study.GRID_CASES)
+    assert {unit for unit, _, _ in study.EDGE_CASES} <= set(study.FIT_WIDTHS)
+    assert min(b for _, b, _ in study.EDGE_CASES) == 4 and max(b for _, b, _ in study.EDGE_CASES) == 64
+    assert min(c for _, _, c in study.EDGE_CASES) == 16 and max(c for _, _, c in study.EDGE_CASES) == 256
 
 
 def test_fits_cover_the_fitted_widths_of_the_drawn_cases(study, rows):
     found = {(item["node"], item["form"]): item for item in study.fits(rows)}
     assert {node for node, _ in found} == set(study.MODEL_NODES)
     g = found[("g", "linear")]
-    assert (g["count"], g["cases"], g["widths"]) == ("c", 19, [2, 3, 4, 5, 6])
+    assert (g["count"], g["cases"], g["widths"]) == ("c", 27, [2, 3, 4, 5, 6])
     assert [g[term] for term in study.TERMS] == pytest.approx([3.8, 0.35, 0.19, 0.046, 0])
     assert found[("top", "linear")]["count"] == "b" and found[("top", "linear")]["used"]
     assert found[("plate_a", "quadratic")]["used"] and found[("plate_a", "quadratic")]["gamma"] == pytest.approx(0.0127)
     assert found[("coupling", "linear")]["beta"] == pytest.approx(0.032)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fits_take_in_the_edge_cases(study, rows, order):
+    shifted = [made_up_row(row["unit"], row["b"], row["c"], shift=2.0 if row["case"] == "w4_b16_c256" else 0.0)
+               if row["sides"] and row["unit"] in study.FIT_WIDTHS else row for row in rows]
+    found = {(item["node"], item["form"]): item for item in study.fits(shifted[::order])}
+    assert found[("g", "linear")]["worst_case"] == "w4_b16_c256"
+    assert found[("g", "linear")]["largest_residual"] > 1
+    assert found[("top", "linear")]["largest_residual"] == pytest.approx(0, abs=1e-9)
 
 
 def test_model_loads_with_every_key(study, rows):
@@ -272,16 +293,35 @@ def test_model_with_a_value_that_is_not_a_number_fails(study, rows):
         study.model(found, "made up")
 
 
-def test_source_names_the_case_not_drawn(study, rows):
+EDGE_TEXT = ("then at the edge cases (4, 48) at 4 um, (8, 16) at 2, 4 and 6 um, (16, 256) at 2, 4 and 6 um and "
+             "(64, 48) at 4 um")
+
+
+def test_source_names_the_grid_case_not_drawn(study, rows):
     text = study.source(rows)
-    assert "unit widths 2, 3, 4, 5 and 6 um" in text
-    assert "(8, 48), (16, 48), (16, 96) and (32, 96) except w2_b8_c48," in text
+    assert text.startswith("Mean of both sides of nssar_ns, drawn with layout/nssar_ns.tcl at unit widths "
+                           "2, 3, 4, 5 and 6 um, each at (b, c) of (8, 48), (16, 48), (16, 96) and (32, 96) "
+                           f"except w2_b8_c48, {EDGE_TEXT}, and extracted with ")
     assert text.endswith("signoff extract signoff/nssar.toml nssar_ns.") and ". " not in text
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_source_names_the_edge_case_not_drawn(study, rows, order):
+    rows = [dict(row, sides=None, refused="Magic finds 2 DRC errors") if row["case"] == "w4_b64_c48"
+            else made_up_row(row["unit"], row["b"], row["c"]) for row in rows]
+    text = study.source(rows[::order])
+    assert f"(16, 96) and (32, 96), {EDGE_TEXT} except w4_b64_c48, and extracted with " in text
+    assert text.count("except") == 1
+
+
 def test_source_without_a_drawn_case_fails(study, rows):
-    with pytest.raises(study.GWiringError, match="no case was drawn"):
+    with pytest.raises(study.GWiringError, match="no case of the fits was drawn"):
         study.source([dict(row, sides=None) for row in rows])
+
+
+def test_source_with_only_the_8_um_cases_fails(study, rows):
+    with pytest.raises(study.GWiringError, match="no case of the fits was drawn"):
+        study.source([row for row in rows if row["unit"] not in study.FIT_WIDTHS])
 
 
 def test_table_names_its_command_and_the_refused_case(study):

@@ -3,11 +3,12 @@ import json
 import re
 import subprocess
 
+import numpy as np
 import pytest
 import yaml
 from click.testing import CliRunner
 
-from bazshapesizer import cli, size, spec as specs
+from bazshapesizer import cli, loop, size, spec as specs, spectrum
 
 REFERENCE = "specs/audio_band_4ms.yaml"
 
@@ -280,3 +281,46 @@ def test_headroom_ladder_ends_where_a_row_is_missed(spec, sndr, gain, held, miss
     assert room["step_ff"] == pytest.approx(c_p)
     assert room["held_ff"] == (None if held is None else pytest.approx(held * c_p))
     assert room["missed_ff"] == (None if missed is None else pytest.approx(missed * c_p))
+
+
+def test_level_spread_scales_each_seed_within_its_bounds():
+    nominal = size.stimulus(1.0, 393 * 4e6 / 8192, 4e6, 7)
+    assert abs(nominal).max() == pytest.approx(1.0, abs=1e-4)
+    scales = [abs(size.stimulus(1.0, 393 * 4e6 / 8192, 4e6, seed, 0.015)).max() for seed in range(30)]
+    assert all(0.985 - 1e-4 <= scale <= 1.015 + 1e-4 for scale in scales)
+    assert max(scales) - min(scales) > 0.01
+    spread = size.stimulus(1.0, 393 * 4e6 / 8192, 4e6, 7, 0.015)
+    assert spread == pytest.approx(nominal * (abs(spread).max() / abs(nominal).max()), abs=1e-3)
+
+
+@pytest.mark.xfail(strict=True, reason="the unplugged 6-bit array is barely dithered, and its in-band noise moves by "
+                                       "about 2 dB when the level moves by 0.5 %, so with the level drawn within "
+                                       "1.5 % the chosen sizing's worst-of-30 gain falls below the row")
+def test_chosen_sizing_holds_its_gain_over_the_input_level(reference, spec):
+    report = (reference["out"] / "size_report.txt").read_text()
+    gain = re.search(r"shaping gain, level within 1.5 %\s+(\S+)\s+(\S+)", report)
+    print(f"\nworst-of-30 shaping gain with the level within 1.5 %: {gain.group(2)} dB, mean {gain.group(1)} dB")
+    assert float(gain.group(2)) >= spec["figures"]["shaping_gain_db"] + size.MARGIN_DB
+
+
+def test_unplugged_reference_swings_with_the_level(record, spec):
+    # the chosen sizing at -1 dBFS and with the level 1 % lower and 0.5 % higher
+    item = size.design(6, record["unit"]["w_um"], record["unit"]["c_ff"], record["b"], record["c"],
+                       size.load_parasitics())
+    where = size.conditions(spec)
+    frequency = size.tones(spec)["edge"]
+    worst = {}
+    for scale in (0.99, 1.0, 1.005):
+        noise = {}
+        for plugged in (True, False):
+            converter = loop.converter(6, item["b_effective"], item["c"], item["units"], item["unit_ff"],
+                                       plugged=plugged)
+            batch = loop.Batch(6)
+            for seed in range(10):
+                batch.add(converter, scale * size.stimulus(where["amplitude_v"], frequency, spec["rate_hz"], seed),
+                          where["vdd"], where["temperature_c"], where["noise_v"], 0.0, where["kickback_v"], seed)
+            noise[plugged] = spectrum.analyse(batch.run(), spec["rate_hz"], frequency, spec["band_hz"])["noise_power"]
+        worst[scale] = float(np.min(10 * np.log10(noise[False] / noise[True])))
+    print("\nworst-of-10 shaping gain of the chosen sizing against the level: "
+          + ", ".join(f"{scale:g} of -1 dBFS {gain:.2f} dB" for scale, gain in worst.items()))
+    assert worst[1.0] - min(worst[0.99], worst[1.005]) > 1.5

@@ -171,6 +171,7 @@ which costs more gain of the two senses), and no offset.
 | SNDR | the lower of the band-edge tone and the low tone, on each seed |
 | shaping gain | in-band noise of the unplugged array over that of the plugged array, same seed, at the band-edge tone |
 | shaping gain at the low tone | printed, gates nothing |
+| shaping gain with the level drawn within 1.5 % on each seed | printed for the chosen sizing, gates nothing |
 
 A candidate meets the figures when its worst of 30 seeds clears both the SNDR and the
 shaping gain by 1 dB. `size` walks the candidates from the least total capacitance a side,
@@ -181,7 +182,7 @@ first candidate to meet the figures on all seeds is chosen.
 The parasitic model holds each node's capacitance in fF, not in units of C0. Its device
 parts are bazshapesizer/devices.yaml, with an estimate of the comparator input on g. Its
 wiring parts are bazshapesizer/wiring.yaml, which `make g-wiring` fits to extractions of
-nssar_ns drawn at 20 sizes. The wiring on g has a fixed part and a part that grows with the
+nssar_ns drawn at 28 sizes. The wiring on g has a fixed part and a part that grows with the
 cC0 block, whose straps stay on g when cC0 is unplugged. The unit capacitance of each width
 is measured in ngspice at tt.
 
@@ -204,11 +205,13 @@ margin.
 
 On the reference specification it chooses 3 um units of 19.845 fF, b = 8 and c = 48,
 2.381 pF a side, with c_p of 34.9 fF (1.76 units). Its worst of 30 seeds reads an SNDR of
-59.13 dB and a shaping gain of 11.25 dB, and the gain at 20 kHz reads 7.37 dB. Every seed
-still meets both rows with c_p grown by 39.2 fF. The plan's start point, 4 um units with
+59.07 dB and a shaping gain of 11.30 dB, and the gain at 20 kHz reads 7.17 dB. Every seed
+still meets both rows with c_p grown by 39.2 fF. With the level drawn within 1.5 % on each
+seed the worst gain reads 8.85 dB, below the row, because the unplugged array's in-band
+noise swings with the level (design review, case R14). The plan's start point, 4 um units with
 b = 16 and c = 96, holds 6.06 pF a side. These figures are from
 `bazshapesizer size specs/audio_band_4ms.yaml --out build/nssar` on the commit that added
-the command.
+the edge cases of the wiring study.
 
 `make size-benchmark` times `size` on the reference specification, best of three, and one
 loop run of 30 seeds on 8192 points with its FFT, best of five, both on one core with one
