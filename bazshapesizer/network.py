@@ -89,6 +89,8 @@ def _functions():
 
 def predict(bits, b, c, top=0.0, plate_a=0.0, plate_b=0.0, g=0.0):
     """Zero, attenuation and comparator resolution, with b, c and the parasitics in units of C0."""
+    if _number(c, "c", 0) == 0:
+        raise NetworkError(f"c must be positive: {c!r}")
     gains = coefficients(bits, b, c, top, plate_a, plate_b, g)
     attenuation = 1.0 / gains["input_gain"]
     return {"zero": gains["residue_gain"], "attenuation": attenuation, "resolution_bits": bits + math.log2(attenuation)}

@@ -49,7 +49,7 @@ def test_conversion_step_is_one_unit_through_the_network():
 
 @pytest.mark.parametrize("arguments", [
     (0, 16, 96), (6.5, 16, 96), (True, 16, 96), (6, 0, 96), (6, 16, -1), (6, "16", 96),
-    (6, float("nan"), 96), (6, 16, None),
+    (6, float("nan"), 96), (6, 16, None), (6, 16, 0),
 ])
 def test_garbled_arguments_fail(arguments):
     with pytest.raises(network.NetworkError):

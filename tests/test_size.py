@@ -74,11 +74,11 @@ def test_reference_meets_the_rows_with_margin(reference, spec):
 
 
 def _extracted_g(root, width, b, c):
-    for line in (root / "design" / "g_wiring.txt").read_text().splitlines():
+    lines = (root / "design" / "g_wiring.txt").read_text().splitlines()
+    header = next(line.split() for line in lines if line.startswith("case"))
+    for line in lines:
         words = line.split()
         if words and words[0] == f"w{width}_b{b}_c{c}" and "not" not in words:
-            header = next(row.split() for row in (root / "design" / "g_wiring.txt").read_text().splitlines()
-                          if row.startswith("case"))
             return (float(words[header.index("g_p")]) + float(words[header.index("g_n")])) / 2
     raise AssertionError(f"no extracted row for unit {width} um, b = {b}, c = {c}")
 
