@@ -15,28 +15,42 @@ $(BIN)/bazshapesizer: pyproject.toml
 	$(BIN)/pip install --quiet -e .[test]
 	touch $@
 
-netlist: build/xschem/nssar_ns.spice
+CELLS := nssar_ns nssar_dac nssar_core
+
+netlist: $(CELLS:%=build/xschem/%.spice)
 
 # xschem writes its preferences into HOME and stops when the folder is missing
-build/xschem/%.spice: xschem/%.sch
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	mkdir -p build/xschem $(HOME)/.xschem
-	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl "set top_subckt 1; set lvs_netlist 1" \
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+		--tcl "set top_subckt 1; set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :[pwd]/xschem" \
 		-o build/xschem -N $*.spice $<
 	test -s $@
 
-layout: build/layout/nssar_ns.gds
+layout: build/layout/nssar_ns.gds build/layout/nssar_dac.gds build/layout/nssar_core.gds
 
-build/layout/sizing.tcl: $(RECORD) $(BIN)/bazshapesizer
+build/layout/sizing.tcl: $(RECORD) $(BIN)/bazshapesizer bazshapesizer/record.py bazshapesizer/placement.py
 	mkdir -p build/layout
-	$(BIN)/bazshapesizer record $(RECORD) --out $@
+	PYTHONPATH=$(CURDIR) $(BIN)/bazshapesizer record $(RECORD) --out $@
 
-build/layout/nssar_ns.gds: $(wildcard layout/*.tcl) layout/check.sh build/layout/sizing.tcl
+SHARED := layout/draw.tcl layout/capacitors.tcl layout/check.sh layout/check.tcl build/layout/sizing.tcl
+
+build/layout/nssar_ns.gds: layout/nssar_ns.tcl $(SHARED)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nssar_ns.tcl < /dev/null > build/layout/nssar_ns.log 2>&1 \
 		|| { tail -n 40 build/layout/nssar_ns.log; rm -f $@; exit 1; }
-	layout/check.sh $(MAGICRC)
+	layout/check.sh $(MAGICRC) nssar_ns
 	test -s $@
+
+# one Magic run draws the DAC and joins it to nssar_ns as drawn
+build/layout/nssar_dac.gds build/layout/nssar_core.gds &: layout/nssar_dac.tcl layout/nssar_core.tcl \
+		build/layout/nssar_ns.gds $(SHARED)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nssar_core.tcl < /dev/null > build/layout/nssar_core.log 2>&1 \
+		|| { tail -n 40 build/layout/nssar_core.log; rm -f build/layout/nssar_dac.gds build/layout/nssar_core.gds; exit 1; }
+	layout/check.sh $(MAGICRC) nssar_dac || { rm -f build/layout/nssar_core.gds; exit 1; }
+	layout/check.sh $(MAGICRC) nssar_core || { rm -f build/layout/nssar_dac.gds; exit 1; }
+	test -s build/layout/nssar_dac.gds && test -s build/layout/nssar_core.gds
 
 # switch capacitance that the record's device estimates come from
 device-caps:
@@ -68,7 +82,7 @@ size-benchmark: $(BIN)/bazshapesizer
 		'--out', 'build/size_benchmark'], check=True, stdout=subprocess.DEVNULL)"
 	$(ONE_CORE) $(BIN)/python -m timeit -n 1 -r 5 -s "from bazshapesizer import size, spec; \
 		s = spec.load('specs/audio_band_4ms.yaml'); \
-		item = size.design(6, 3, 19.845, 8, 48, size.load_parasitics())" \
+		item = size.design(6, 3, 19.845, 12, 56, size.load_parasitics())" \
 		"size.evaluate(s, 6, [item], size.SEEDS, runs=('edge_plugged',))"
 
 test: $(BIN)/bazshapesizer

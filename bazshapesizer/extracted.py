@@ -7,6 +7,10 @@ _NUMBER = re.compile(r"^([-+]?\d*\.?\d+(?:e[-+]?\d+)?)(meg|[fpnuam])?f?$", re.I)
 NETS = {"top": "top_{side}", "plate_a": "a_{side}", "plate_b": "b_{side}", "g": "g_{side}"}
 JOINED = ({"top", "plate_a"}, {"plate_b", "g"})
 
+# inner nets of nssar_ns in a flattened nssar_core
+CORE_PREFIX = "xns_"
+INNER = ("plate_a", "plate_b")
+
 
 class ExtractionError(ValueError):
     pass
@@ -37,14 +41,32 @@ def capacitors(text):
     return found
 
 
+def nets(text, side):
+    """Net name of each network node of one side, in nssar_ns or in a flattened nssar_core.
+
+    The top plate and g are ports of both cells. Plates A and B keep their own names in
+    nssar_ns and in a netlist that keeps the hierarchy, and take the instance's prefix in a
+    flattened nssar_core.
+    """
+    words = set(re.findall(r"[^\s=()]+", text.lower()))
+    own = {node: name.format(side=side) for node, name in NETS.items()}
+    flattened = dict(own, **{node: CORE_PREFIX + own[node] for node in INNER})
+    found = [names for names in (own, flattened) if any(names[node] in words for node in INNER)]
+    if len(found) > 1:
+        raise ExtractionError(f"the netlist holds both {own['plate_a']} and {flattened['plate_a']}, "
+                              "the plates of nssar_ns alone and of a flattened nssar_core")
+    return found[0] if found else own
+
+
 def wiring(text, side):
     """Wiring capacitance of each network node of one side, in fF, and the bC0 plate coupling.
 
     A capacitor within the top and plate A, or within plate B and g, holds no charge once S3
     and S4 close, so it is left out. Plate A to plate B lies beside bC0. Any other capacitor
-    counts to ground at each network node that it touches.
+    counts to ground at each network node that it touches. In nssar_core that takes in the DAC's
+    top-plate wiring, and its coupling to the bit lines, which stay at Vref until the conversion.
     """
-    names = {NETS[node].format(side=side): node for node in NETS}
+    names = {name: node for node, name in nets(text, side).items()}
     lumps = {node: 0.0 for node in NETS}
     coupling = 0.0
     for first, second, value in capacitors(text):

@@ -1,8 +1,8 @@
 import math
-import shutil
 from pathlib import Path
 
-from . import fit, network, network_bench, stability
+from . import fit, network, stability
+from .benches import network as bench
 
 MAX_BITS = 12
 UNIT_FF = 34.4
@@ -49,18 +49,33 @@ def ideal_record(bits, b, c):
             "timing_ns": dict(TIMING_NS)}
 
 
+def ideal_core(bits):
+    """nssar_core around the ideal nssar_ns, each DAC of 2^N units with the last one on vdd."""
+    lines = [f".subckt nssar_core top_p top_n {bench.bit_names(bits, '_p')} {bench.bit_names(bits, '_n')} "
+             "g_p g_n s1 s2 s3 s3_b s4 vdd vss"]
+    for side in "pn":
+        count = 0
+        for position in reversed(range(bits)):
+            for _ in range(2 ** position):
+                count += 1
+                lines.append(IDEAL_UNIT.format(name=f"u{count}_{side}", top=f"top_{side}",
+                                               bottom=f"bit{position}_{side}"))
+        lines.append(IDEAL_UNIT.format(name=f"u{count + 1}_{side}", top=f"top_{side}", bottom="vdd"))
+    lines += ["xns top_p top_n g_p g_n s1 s2 s3 s3_b s4 vdd vss nssar_ns", ".ends nssar_core"]
+    return "\n".join(lines) + "\n"
+
+
 def deck(bits, b, c, vdd, folder):
     """Zero, attenuation and comparator figures of each side, fitted on the ideal-switch deck."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(f".param vdd={vdd!r} b={b!r} c={c!r} c0={UNIT_FF}f\n.temp 27\n")
-    netlist = folder / "ideal_ns.spice"
-    shutil.copyfile(IDEAL_NETWORK, netlist)
+    netlist = folder / "ideal_core.spice"
+    netlist.write_text(IDEAL_NETWORK.read_text() + "\n" + ideal_core(bits))
     try:
-        measured = network_bench.run(ideal_record(bits, b, c), str(header), str(netlist), vdd, folder,
-                                     cases=("full_scale",), unit=IDEAL_UNIT)
-    except (network_bench.BenchError, fit.FitError) as error:
+        measured = bench.run(ideal_record(bits, b, c), str(header), str(netlist), vdd, folder, cases=("full_scale",))
+    except (bench.BenchError, fit.FitError) as error:
         raise NtfError(f"the ideal-switch deck gave no figures: {error}") from None
     sides = {}
     for side, result in measured["full_scale"].items():

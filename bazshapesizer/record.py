@@ -1,6 +1,8 @@
 import json
 from pathlib import Path
 
+from . import placement
+
 SWITCHES = ("s1", "s2", "s3_n", "s3_p", "s4")
 NODES = ("top", "plate_a", "plate_b", "g")
 
@@ -83,4 +85,4 @@ def tcl(record):
         switch = record["switches"][name]
         lines += [f"set {name}_device {switch['device']}", f"set {name}_w {switch['w_um']}",
                   f"set {name}_l {switch['l_um']}", f"set {name}_fingers {switch['fingers']}"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n" + placement.tcl(record["bits"])

@@ -37,6 +37,7 @@ UNSIZED = ("switches", "comparator", "sampler", "logic")
 
 WIRING = Path(__file__).resolve().parent / "wiring.yaml"
 DEVICES = Path(__file__).resolve().parent / "devices.yaml"
+CORE = Path(__file__).resolve().parent / "core.yaml"
 WIRED = network.NODES + ("coupling",)
 WIRING_KEYS = ("fixed_ff", "per_um_ff", "count_ff", "count_um_ff", "count_um2_ff")
 DEVICE_NODES = network.NODES + ("comparator",)
@@ -121,10 +122,12 @@ def _value(data, key, where):
     return float(value)
 
 
-def load_parasitics(wiring_path=WIRING, devices_path=DEVICES):
-    """The parasitic model: the fitted wiring of each node and the device parts, each with its source."""
+def load_parasitics(wiring_path=WIRING, devices_path=DEVICES, core_path=CORE):
+    """The parasitic model: the fitted wiring of each node, the wiring of the core and the device parts, each
+    with its source."""
     wiring = _yaml(wiring_path)
     devices = _yaml(devices_path)
+    core = _yaml(core_path)
     model = {"wiring": {}, "devices": {}}
     for node in WIRED:
         term = wiring.get(node)
@@ -146,6 +149,16 @@ def load_parasitics(wiring_path=WIRING, devices_path=DEVICES):
         if value < 0:
             raise SizeError(f"{where}: ff is negative")
         model["devices"][node] = {"ff": value, "source": term["source"]}
+    model["core"] = {}
+    for node, key in (("top", "per_unit_ff"), ("plate_a", "fixed_ff")):
+        term = core.get(node)
+        where = f"{core_path}: {node}"
+        if not isinstance(term, dict) or not isinstance(term.get("source"), str):
+            raise SizeError(f"{where} is missing or has no source")
+        value = _value(term, key, where)
+        if value < 0:
+            raise SizeError(f"{where}: {key} is negative")
+        model["core"][node] = {key: value, "source": term["source"]}
     return model
 
 
@@ -155,12 +168,14 @@ def wiring_ff(term, width, b, c):
                + count * (term["count_ff"] + term["count_um_ff"] * width + term["count_um2_ff"] * width ** 2))
 
 
-def parasitics_ff(model, width, b, c):
+def parasitics_ff(model, bits, width, b, c):
     """Device and wiring capacitance in fF on each node for a unit width, b and c."""
     lumps = {}
     for node in network.NODES:
         lumps[node] = {"device": model["devices"][node]["ff"],
                        "wiring": wiring_ff(model["wiring"][node], width, b, c)}
+    lumps["top"]["wiring"] += model["core"]["top"]["per_unit_ff"] * 2 ** bits
+    lumps["plate_a"]["wiring"] += model["core"]["plate_a"]["fixed_ff"]
     lumps["comparator"] = {"device": model["devices"]["comparator"]["ff"], "wiring": 0.0}
     lumps["coupling"] = {"device": 0.0, "wiring": wiring_ff(model["wiring"]["coupling"], width, b, c)}
     return lumps
@@ -168,7 +183,7 @@ def parasitics_ff(model, width, b, c):
 
 def design(bits, width, unit_ff, b, c, model):
     """A candidate: its sizes, its parasitics in fF and in units of C0, and its total capacitance a side."""
-    lumps = parasitics_ff(model, width, b, c)
+    lumps = parasitics_ff(model, bits, width, b, c)
     units = {node: (lumps[node]["device"] + lumps[node]["wiring"]) / unit_ff for node in network.NODES}
     units["g"] += lumps["comparator"]["device"] / unit_ff
 

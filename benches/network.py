@@ -5,6 +5,6 @@ from pathlib import Path
 # the project's own package first, so that a fault copy runs its own code
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bazshapesizer.network_bench import main  # noqa: E402
+from bazshapesizer.benches.network import main  # noqa: E402
 
 sys.exit(main())

@@ -29,8 +29,9 @@ EDGE_CASES = ((2, 8, 16), (4, 8, 16), (6, 8, 16), (2, 16, 256), (4, 16, 256), (6
 FIT_CASES = GRID_CASES + EDGE_CASES
 
 # 8 um stays in the table but out of the fits, because the g wiring per cC0
-# unit steps up between 7 and 8 um for a reason not yet found.
-EXTRA_CASES = ((8, 16, 48), (8, 16, 96))
+# unit steps up between 7 and 8 um for a reason not yet found. The reference
+# sizing is drawn too, so that its extraction stands beside the fit.
+EXTRA_CASES = ((8, 16, 48), (8, 16, 96), (3, 4, 24))
 CASES = FIT_CASES + EXTRA_CASES
 MOST_JOBS = 3
 
@@ -194,8 +195,9 @@ def draw_and_extract(unit, b, c, work, pdk):
     _require(status, "magic", folder, log)
 
     # the layout's own DRC check, which reruns Magic when it crashes
-    check = "build/layout/check.log"
-    status = _run(["bash", "layout/check.sh", str(kit / "magic" / f"{pdk}.magicrc")], folder, "check.out", env)
+    check = "build/layout/check_nssar_ns.log"
+    status = _run(["bash", "layout/check.sh", str(kit / "magic" / f"{pdk}.magicrc"), "nssar_ns"], folder,
+                  "check.out", env)
     if status == 1:
         row["refused"] = refusal((folder / check).read_text())
         if row["refused"]:

@@ -6,12 +6,16 @@ kind of failure: ordinary operation, limits and mode changes, and the budgets. T
 findings are R1 to R8. A second reading of the plan and the specification added the cases
 C1 to C3, which were worked on paper and not simulated. The work planned after the network
 cell was reviewed by one more reviewer, who ran a behavioural loop of its own. Those
-findings are R9 to R13. The change that let ``size`` choose the unit, b and c, and moved the
-reference sizing to 3 um units with b = 8 and c = 48, was reviewed by one reviewer who had
-only the requirements and the changed plan and ran a behavioural model of its own. Its
-findings are R14 to R19, with the failing cases as the project's own runs give them. Each row gives the failing case,
-its severity, the fix, and the test or run that covers it. Where that test belongs to a
-part that is not built yet, the row says so, and the part stands on the list of open items.
+findings are R9 to R13. The change that let ``size`` choose the unit, b and c, and moved
+the reference sizing to 3 um units with b = 8 and c = 48, was reviewed by one reviewer who
+had only the requirements and the changed plan and ran a behavioural model of its own. Its
+findings are R14 to R19, with the failing cases as the project's own runs give them. The
+change that drew nssar_dac and nssar_core moved the reference sizing again, to b = 4 and
+c = 24, through the search of ``size`` with the extracted core in its parasitic model. It
+changes no part of the plan and was not reviewed, and its figures stand in R14, R16 and
+R19. Each row gives the failing case, its severity, the fix, and the test or run that
+covers it. Where that test belongs to a part that is not built yet, the row says so, and
+the part stands on the list of open items.
 
 .. list-table::
    :header-rows: 1
@@ -51,8 +55,13 @@ part that is not built yet, the row says so, and the part stands on the list of 
      - medium
      - Each sample measures its weights, bC0, cC0 and the comparator offset in ngspice
        with the sign-off's header and netlist, and the loop runs on them.
-     - Not built yet: the per-sample weight deck of the sndr bench and its test that two
-       seeds give different weights.
+     - The weights bench measures every bit group of both sides, the zero and the
+       attenuation on the extracted nssar_core with the sign-off's header and netlist.
+       ``test_each_mismatch_seed_measures_its_own_weights`` in tests/test_weights_bench.py
+       holds that two seeds on kit MIM units give different weights and that one seed
+       repeats. ``signoff sim signoff/nssar.toml weights --samples 2`` on the extracted
+       core gave bit5_p of 31.983 and 31.985 units and bit3_n of 7.990 and 7.994 units.
+       The comparator offset is not measured yet, because the comparator is not drawn.
    * - R4
      - With comparator noise or a 0.2 mV offset, the codes of the loop and of a noisy
        transistor-level run part within a few conversions, and the stored residue then
@@ -171,14 +180,23 @@ part that is not built yet, the row says so, and the part stands on the list of 
      - medium
      - The DNL and INL code is tested on hand weights of both signs, and the carry check
        runs once on a copy with one group a unit too large, where it must fail.
-     - Not built yet: the code sweep and the major-carry runs.
+     - tests/test_linearity.py holds the DNL and INL code on hand weights, among them the
+       MSB group of 33 and 31 units at +0.5 and -0.5 LSB in either side. Dividing by one
+       unit or reversing the sign failed 12 to 14 of its cases. ``design/major_carry.py``
+       on the extracted core at tt missed the weights by 0.0004 units at most, against a
+       tolerance of 0.25 units. On a copy whose p side drew bit0 with two units, checked
+       against the weights of the good core, it missed by 1.01 units and failed. The code
+       sweep with the loop is not built yet.
    * - R13
      - Four single units cannot all sit on the centre of an even array, so a centroid test
        of every group fails on every placement.
      - low
      - Groups of two or more units share the centre, and the four single units sit
        point-symmetric about it.
-     - Not built yet: the DAC array nssar_dac.
+     - ``bazshapesizer.placement`` places the array from N, and tests/test_placement.py
+       holds every group of two or more units on the centre on both sides for N = 2 to 8,
+       and the single units point-symmetric with p and n mirrored. nssar_dac is drawn from
+       that placement and passes lvs in ``signoff run``.
    * - R14
      - The shaping gain moves with the input level, because the unplugged 6-bit array is
        barely dithered and its in-band noise swings by about 2 dB as the level moves by
@@ -188,7 +206,14 @@ part that is not built yet, the row says so, and the part stands on the list of 
        level drawn within 1.5 % on each seed, ``size`` reports a worst-of-30 gain of
        8.85 dB. The reviewer's model, which leaves out the top-plate parasitic and so
        scales the input by 0.55 %, read 8.5 to 9.0 dB at -1 dBFS. The parasitics of the
-       extracted converter set where on this swing the sndr bench lands.
+       extracted converter set where on this swing the sndr bench lands. The same swing
+       makes the choice of ``size`` unstable. With the drawn core's top-plate wiring in the
+       model, at 0.995 fF a DAC unit as extracted, it chooses b = 4 and c = 24. At 0.985 fF
+       it chooses b = 8 and c = 24, and at 1.038 fF, a figure that wrongly held 2.9 fF of
+       top to plate A coupling, b = 12 and c = 56. b = 4 and c = 24 reads 11.22 dB at
+       -1 dBFS, 9.38 dB with the level 1 % lower and 10.00 dB with it 0.5 % higher, and a
+       worst of 30 of 8.25 dB with the level drawn within 1.5 %, where b = 12 and c = 56
+       reads 10.10 dB.
      - high
      - Not mended. The search holds the rows at -1 dBFS as the plan asks, and ``size``
        prints the gain with the level drawn within 1.5 % as a figure that gates nothing.
@@ -199,7 +224,8 @@ part that is not built yet, the row says so, and the part stands on the list of 
        a listed miss. The shaping_gain rows stay open.
    * - R15
      - Magic 8.3.629 segfaults in the sign-off's DRC of nssar_ns with 3 um units in 7 of 14
-       runs, in the check of rule capm.11, and the drc check then ends in an error. In such
+       runs, in the check of rule capm.11, and the drc check then ends in an error. The
+       check also holds nssar_dac and nssar_core, whose units are 3 um too. In such
        a run the result of the kit's KLayout deck is not judged either. With 4 um units it
        did not crash in 10 runs.
      - medium
@@ -210,8 +236,8 @@ part that is not built yet, the row says so, and the part stands on the list of 
        times the capacitance.
      - tests/test_layout_check.py, and the row of signoff/pending.
    * - R16
-     - The residue capacitance on g falls from 3.4 pF to 0.99 pF, so the 100 uV kickback
-       budget allows 99 aC of charge a side, where the old sizing allowed 335 aC. The
+     - The residue capacitance on g falls from 3.4 pF to 0.50 pF, so the 100 uV kickback
+       budget allows 50 aC of charge a side, where the old sizing allowed 335 aC. The
        comparator's input devices, sized for 300 uV of noise, set that charge.
      - medium
      - The comparator's kickback is to be budgeted as charge on the record's capacitance on
@@ -236,7 +262,7 @@ part that is not built yet, the row says so, and the part stands on the list of 
      - The edge rows and the residuals of design/g_wiring.txt, from ``make g-wiring``.
    * - R19
      - S4's off-leakage discharges g while it holds the residue, about 60 ns. With the
-       residue capacitance of 0.99 pF, 1 nA moves g by 61 uV, close to the kickback budget,
+       residue capacitance of 0.50 pF, 1 nA moves g by 119 uV, above the kickback budget,
        and the loop has no term for it.
      - low
      - The switch work measures S4's off-leakage at the hot corners, and the loop takes it

@@ -1,28 +1,29 @@
 #!/usr/bin/env bash
 set -u
 magicrc=$1
-log=build/layout/check.log
+cell=$2
+log=build/layout/check_$cell.log
 attempts=3
 
 # Magic 8.3.629 can segfault in its DRC on arrays of MIM units, so a run that
 # crashes runs again. Only a run that finishes decides, and a crash on every
 # attempt fails the check.
 for attempt in $(seq 1 $attempts); do
-    magic -dnull -noconsole -rcfile "$magicrc" layout/check.tcl < /dev/null > "$log" 2>&1
+    CHECK_CELL=$cell magic -dnull -noconsole -rcfile "$magicrc" layout/check.tcl < /dev/null > "$log" 2>&1
     status=$?
     if [ $status -lt 128 ]; then
         break
     fi
-    echo "nssar_ns: Magic crashed in the DRC check with status $status, attempt $attempt of $attempts" >&2
+    echo "$cell: Magic crashed in the DRC check with status $status, attempt $attempt of $attempts" >&2
 done
 
 if [ $status -ge 128 ]; then
-    rm -f build/layout/nssar_ns.gds
-    echo "nssar_ns: the DRC check crashed on every attempt" >&2
+    rm -f build/layout/$cell.gds
+    echo "$cell: the DRC check crashed on every attempt" >&2
     exit 2
 fi
-if [ $status -ne 0 ] || ! grep -q "^nssar_ns: no DRC errors" "$log"; then
+if [ $status -ne 0 ] || ! grep -q "^$cell: no DRC errors" "$log"; then
     tail -n 40 "$log"
-    rm -f build/layout/nssar_ns.gds
+    rm -f build/layout/$cell.gds
     exit 1
 fi

@@ -1,13 +1,14 @@
 crashbackups stop
 drc off
+set cell $env(CHECK_CELL)
 if {[catch {
     cd build/layout
-    load nssar_ns
+    load $cell
 
     # Magic's hierarchical check can crash in its interaction pass, so the
     # check runs on a flat copy, as the sign-off's own Magic run does.
-    flatten nssar_ns_flat
-    load nssar_ns_flat
+    flatten ${cell}_flat
+    load ${cell}_flat
     select top cell
     drc style drc(full)
     drc euclidean on
@@ -19,9 +20,9 @@ if {[catch {
         puts [drc listall why]
         error "Magic finds $errors DRC errors"
     }
-    puts "nssar_ns: no DRC errors in the full rules"
+    puts "$cell: no DRC errors in the full rules"
 } message]} {
-    puts stderr "nssar_ns: $message"
+    puts stderr "$cell: $message"
     exit 1
 }
 quit -noprompt

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from bazshapesizer import extracted, network
@@ -21,6 +23,22 @@ def test_sides_are_kept_apart(lumps_netlist):
     lumps, coupling = extracted.wiring(lumps_netlist, "n")
     assert lumps == {"top": 0, "plate_a": 0, "plate_b": 0, "g": pytest.approx(7)}
     assert coupling == 0
+
+
+def _flattened_core(text):
+    return re.sub(r"\b([ab]_[pn])\b", r"xns_\1", text)
+
+
+def test_flattened_core_holds_the_plates_under_its_ns_instance(lumps_netlist):
+    core = _flattened_core(lumps_netlist).replace(".ends", "C11 top_p bit5_p 1.5f\nC12 top_p xns_a_p 2f\n.ends")
+    lumps, coupling = extracted.wiring(core, "p")
+    assert lumps == dict(extracted.wiring(lumps_netlist, "p")[0], top=pytest.approx(2 + 1.5))
+    assert coupling == pytest.approx(0.8)
+
+
+def test_plates_under_both_names_fail(lumps_netlist):
+    with pytest.raises(extracted.ExtractionError, match="both a_p and xns_a_p"):
+        extracted.wiring(lumps_netlist + _flattened_core(lumps_netlist), "p")
 
 
 def test_prediction_uses_the_extracted_wiring(lumps_netlist, record):

@@ -36,7 +36,7 @@ esac
 
 def check(project):
     environment = dict(os.environ, PATH=f"{project / 'bin'}:/usr/bin:/bin")
-    result = subprocess.run(["bash", "layout/check.sh", "magicrc"], cwd=project, env=environment,
+    result = subprocess.run(["bash", "layout/check.sh", "magicrc", "nssar_ns"], cwd=project, env=environment,
                             capture_output=True, text=True)
     calls = int((project / "calls").read_text()) if (project / "calls").exists() else 0
     return result, calls, (project / "build" / "layout" / "nssar_ns.gds").exists()

@@ -9,7 +9,8 @@ import numpy
 import pytest
 from click.testing import CliRunner
 
-from bazshapesizer import network_bench, ntf
+from bazshapesizer import ntf
+from bazshapesizer.benches import network as bench
 from bazshapesizer.cli import main
 
 
@@ -96,6 +97,22 @@ def test_attenuation_just_past_its_limit_on_either_side(order):
     assert not ntf.agreement(_sides(0.88, 0.88, *attenuations), PREDICTED)["agrees"]
 
 
+@pytest.mark.parametrize("bits", [1, 4, 6])
+def test_ideal_core_holds_two_to_the_bits_units_with_bit_k_on_two_to_the_k(bits):
+    units = [line.split() for line in ntf.ideal_core(bits).splitlines() if line.startswith("cu")]
+    for side in "pn":
+        bottoms = [unit[2] for unit in units if unit[1] == f"top_{side}"]
+        assert len(bottoms) == 2 ** bits and bottoms[0] == f"bit{bits - 1}_{side}" and bottoms[-1] == "vdd"
+        for position in range(bits):
+            assert bottoms.count(f"bit{position}_{side}") == 2 ** position
+
+
+def test_ideal_core_has_the_ports_that_the_bench_drives():
+    text, _ = bench.deck(bench.TEMPLATE.read_text(), ntf.ideal_record(6, 16, 96), "h", "n", 1.8, "full_scale")
+    driven = next(line for line in text.splitlines() if line.startswith("xdut "))
+    assert ntf.ideal_core(6).splitlines()[0].split()[2:] == driven.split()[1:-1]
+
+
 def test_missing_ngspice_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ntf.NtfError, match="not on the path"):
@@ -112,15 +129,15 @@ def test_failing_run_is_an_error(tmp_path, monkeypatch):
 
 def test_unreadable_figure_is_an_error(tmp_path, monkeypatch):
     lines = [f"{column}_{side}_{index} = 0.1" for column in ("x", "residue", "after") for side in "pn"
-             for index in range(network_bench.CYCLES)]
+             for index in range(bench.CYCLES)]
     lines[4] = lines[4].replace("0.1", "0.1.2")
-    monkeypatch.setattr(network_bench, "simulate", lambda path: "\n".join(lines))
+    monkeypatch.setattr(bench, "simulate", lambda path: "\n".join(lines))
     with pytest.raises(ntf.NtfError, match="not a number"):
         ntf.deck(6, 2, 16, 1.8, tmp_path / "run")
 
 
 def test_log_without_figures_is_an_error(tmp_path, monkeypatch):
-    monkeypatch.setattr(network_bench, "simulate", lambda path: "Circuit: network bench\n")
+    monkeypatch.setattr(bench, "simulate", lambda path: "Circuit: network bench\n")
     with pytest.raises(ntf.NtfError, match="no value"):
         ntf.deck(6, 2, 16, 1.8, tmp_path / "run")
 
@@ -209,7 +226,8 @@ def test_input_level_of_zero_dbfs_is_judged_and_does_not_fit(tmp_path):
 
 def test_b_and_c_swapped_in_the_equations_fail_the_command(root, tmp_path):
     copy = tmp_path / "copy"
-    shutil.copytree(root / "bazshapesizer", copy / "bazshapesizer", ignore=shutil.ignore_patterns("__pycache__"))
+    for folder in ("bazshapesizer", "benches"):
+        shutil.copytree(root / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
     subprocess.run(["patch", "-p1", "-s", "-i", str(root / "tests" / "faults" / "b_c_swapped.patch")], cwd=copy,
                    check=True)
     result = subprocess.run([sys.executable, "-c", "from bazshapesizer.cli import main; main()", "ntf", "--bits", "6",

@@ -8,7 +8,7 @@ from bazshapesizer import record as records
 
 def test_reference_record_loads(root):
     data = records.load(root / "design" / "sizing.json")
-    assert (data["bits"], data["b"], data["c"]) == (6, 8, 48)
+    assert (data["bits"], data["b"], data["c"]) == (6, 4, 24)
 
 
 def test_parasitics_add_devices_and_wiring(record):
@@ -20,7 +20,8 @@ def test_parasitics_add_devices_and_wiring(record):
 
 def test_tcl_carries_every_switch(record):
     text = records.tcl(record)
-    assert "set b 8\n" in text and "set c 48\n" in text
+    assert "set b 4\n" in text and "set c 24\n" in text
+    assert "set dac_columns 16\n" in text and text.count(" p bit5}") == 32
     for name in records.SWITCHES:
         assert f"set {name}_w " in text and f"set {name}_fingers " in text
 

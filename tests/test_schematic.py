@@ -2,6 +2,7 @@ import re
 
 import pytest
 
+from bazshapesizer import placement
 from bazshapesizer import record as records
 
 SWITCH_OF = {"S1": "s1", "S2": "s2", "S3N": "s3_n", "S3P": "s3_p", "S4": "s4"}
@@ -45,3 +46,23 @@ def test_capacitors_carry_the_record_sizes(schematic, record, side):
 def test_parser_reads_multiline_properties():
     text = 'C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=S4_p\nW=2\nL=0.15\nnf=1\n}\n'
     assert instances(text)["S4_p"][1]["W"] == "2"
+
+
+@pytest.fixture
+def dac_schematic(root):
+    return instances((root / "xschem" / "nssar_dac.sch").read_text())
+
+
+@pytest.mark.parametrize("side", "pn")
+def test_dac_groups_carry_the_placement_counts(dac_schematic, record, side):
+    for net, units in placement.groups(record["bits"]):
+        name = f"CS_{side}" if net == placement.SPARE else f"C{net.removeprefix('bit')}_{side}"
+        symbol, properties = dac_schematic[name]
+        assert symbol == "sky130_fd_pr/cap_mim_m3_1.sym"
+        assert float(properties["W"]) == record["unit"]["w_um"]
+        assert float(properties["L"]) == record["unit"]["l_um"]
+        assert int(properties["MF"]) == units
+
+
+def test_dac_dummies_fill_the_ring(dac_schematic, record):
+    assert int(dac_schematic["CD"][1]["MF"]) == len(placement.dummies(record["bits"]))

@@ -218,9 +218,13 @@ def test_unit_capacitance_refuses_a_failed_run(tmp_path, monkeypatch):
     ("devices", lambda data: data.pop("comparator"), "comparator"),
     ("devices", lambda data: data["g"].update(ff=-1.0), "negative"),
     ("devices", lambda data: data["g"].update(ff=float("nan")), "not a number"),
+    ("core", lambda data: data.pop("top"), "top is missing"),
+    ("core", lambda data: data["top"].update(per_unit_ff=-0.5), "negative"),
+    ("core", lambda data: data["plate_a"].update(fixed_ff="0.08"), "not a number"),
+    ("core", lambda data: data["plate_a"].pop("source"), "no source"),
 ])
 def test_garbled_parasitic_model_fails(tmp_path, part, change, message):
-    paths = {"wiring": size.WIRING, "devices": size.DEVICES}
+    paths = {"wiring": size.WIRING, "devices": size.DEVICES, "core": size.CORE}
     copies = {}
     for name, path in paths.items():
         data = yaml.safe_load(path.read_text())
@@ -229,12 +233,25 @@ def test_garbled_parasitic_model_fails(tmp_path, part, change, message):
         copies[name] = tmp_path / f"{name}.yaml"
         copies[name].write_text(yaml.safe_dump(data))
     with pytest.raises(size.SizeError, match=message):
-        size.load_parasitics(copies["wiring"], copies["devices"])
+        size.load_parasitics(copies["wiring"], copies["devices"], copies["core"])
 
 
 def test_missing_parasitic_model_fails(tmp_path):
     with pytest.raises(size.SizeError, match="cannot read"):
         size.load_parasitics(tmp_path / "wiring.yaml", size.DEVICES)
+    with pytest.raises(size.SizeError, match="cannot read"):
+        size.load_parasitics(size.WIRING, size.DEVICES, tmp_path / "core.yaml")
+
+
+def test_core_wiring_scales_with_the_array(record):
+    # the DAC part of the top plate grows with the 2^N units of a side, plate A's part does not
+    model = size.load_parasitics()
+    four = size.parasitics_ff(model, 4, 3, 4, 24)
+    six = size.parasitics_ff(model, 6, 3, 4, 24)
+    per_unit = model["core"]["top"]["per_unit_ff"]
+    assert six["top"]["wiring"] - four["top"]["wiring"] == pytest.approx(per_unit * (64 - 16))
+    assert six["plate_a"]["wiring"] == pytest.approx(four["plate_a"]["wiring"])
+    assert six["top"]["wiring"] == pytest.approx(record["parasitics_ff"]["wiring"]["top"], abs=0.05)
 
 
 @pytest.mark.parametrize("change", [
@@ -270,9 +287,10 @@ def test_a_spec_that_no_candidate_meets_writes_nothing(root, tmp_path, monkeypat
 
 
 @pytest.mark.parametrize("sndr, gain, held, missed", [(30.0, 1.0, 2.0, None), (70.0, 10.0, None, 0.0),
-                                                     (54.0, 10.0, 1.0, 2.0)])
-def test_headroom_ladder_ends_where_a_row_is_missed(spec, sndr, gain, held, missed):
-    item = size.design(6, 3, 19.845, 8, 48, size.load_parasitics())
+                                                     (54.0, 10.0, 0.0, 1.0)])
+def test_headroom_ladder_ends_where_a_row_is_missed(spec, record, sndr, gain, held, missed):
+    item = size.design(6, record["unit"]["w_um"], record["unit"]["c_ff"], record["b"], record["c"],
+                       size.load_parasitics())
     c_p = size.c_p_ff(item)
     easy = copy.deepcopy(spec)
     easy["figures"].update(sndr_db=sndr, shaping_gain_db=gain)
@@ -294,8 +312,8 @@ def test_level_spread_scales_each_seed_within_its_bounds():
 
 
 @pytest.mark.xfail(strict=True, reason="the unplugged 6-bit array is barely dithered, and its in-band noise moves by "
-                                       "about 2 dB when the level moves by 0.5 %, so with the level drawn within "
-                                       "1.5 % the chosen sizing's worst-of-30 gain falls below the row")
+                                       "1 to 2 dB when the level moves by 1 %, so with the level drawn within 1.5 % "
+                                       "the chosen sizing's worst-of-30 gain falls below the row")
 def test_chosen_sizing_holds_its_gain_over_the_input_level(reference, spec):
     report = (reference["out"] / "size_report.txt").read_text()
     gain = re.search(r"shaping gain, level within 1.5 %\s+(\S+)\s+(\S+)", report)

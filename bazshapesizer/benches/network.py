@@ -1,15 +1,12 @@
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-from . import extracted, fit, network
-from . import record as records
+from .. import extracted, fit, network
+from .. import record as records
+from .ngspice import BenchError, environment, number, simulate, values
 
 CYCLES = 8
 EDGE_NS = 0.5
-KIT_UNIT = "x{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={w} l={l}"
 
 # fixed stimulus, in fractions of the supply and volts
 FULL_SCALE = (0.93, 0.08, 0.62, 0.27, 0.81, 0.04, 0.47, 0.70)
@@ -17,20 +14,10 @@ MID_SUPPLY = (0.02, -0.025, 0.01, -0.005, 0.028, -0.018, 0.0, -0.03)
 TARGETS = (0.12, 0.03, 0.19, 0.07, 0.15, 0.05, 0.10, 0.17)
 LOWEST_TOP_V = 0.05
 
-TEMPLATE = Path(__file__).resolve().parent / "decks" / "network.spice"
-
-_VALUE = re.compile(r"^\s*([a-z]\w*)\s*=\s*(\S+)\s*$", re.I)
-_ERROR = re.compile(r"(^\s*error\b|^\s*fatal\b|timestep too small|simulation\(s\) aborted|"
-                    r"undefined parameter|unable to open|could not find|unknown subckt|no such)", re.I)
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def groups(bits):
-    """Units of each switched DAC group, MSB first, so that bit k holds 2^k units."""
-    return tuple(2 ** position for position in reversed(range(bits)))
+# The template is read from the project's benches/, which no wheel ships, so the bench and
+# the ntf deck need the source tree or an editable install.
+ROOT = Path(__file__).resolve().parents[2]
+TEMPLATE = ROOT / "benches" / "network.spice"
 
 
 def bit_names(bits, side=""):
@@ -161,36 +148,14 @@ def measures(record, cycles):
     return "\n".join(lines)
 
 
-def kit_unit(record):
-    """The DAC unit card of the kit, at the record's size."""
-    return KIT_UNIT.format(name="{name}", top="{top}", bottom="{bottom}", w=record["unit"]["w_um"],
-                           l=record["unit"]["l_um"])
-
-
-def dac(bits, unit):
-    """Every unit of one DAC, MSB group first, and the last unit on the spare bottom plate."""
-    lines = []
-    count = 0
-    for position, weight in zip(reversed(range(bits)), groups(bits)):
-        for _ in range(weight):
-            count += 1
-            lines.append(unit.format(name=f"u{count}", top="top", bottom=f"bit{position}"))
-    lines.append(unit.format(name=f"u{count + 1}", top="top", bottom="spare"))
-    if count + 1 != 2 ** bits:
-        raise BenchError(f"the DAC has {count + 1} units, not {2 ** bits}")
-    return "\n".join(lines)
-
-
-def deck(template, record, header, netlist, vdd, case, unit=None):
+def deck(template, record, header, netlist, vdd, case):
     cycles = stimulus(record, vdd, case)
     fields = {
         "CASE": case,
         "HEADER": header,
         "NETLIST": netlist,
-        "BITS": bit_names(record["bits"]),
         "BITS_P": bit_names(record["bits"], "_p"),
         "BITS_N": bit_names(record["bits"], "_n"),
-        "DAC": dac(record["bits"], unit or kit_unit(record)),
         "SOURCES": sources(record, vdd, cycles),
         "STOP": f"{len(cycles) * record['timing_ns']['period']}",
         "MEASURES": measures(record, cycles),
@@ -201,41 +166,6 @@ def deck(template, record, header, netlist, vdd, case, unit=None):
     if "@" in text.split(".control")[0]:
         raise BenchError("the template has a field that nothing fills")
     return text, cycles
-
-
-def simulate(path, minutes=20):
-    log = path.with_suffix(".log")
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
-                                timeout=minutes * 60, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on the path") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran past {minutes} minutes on {path.name}") from None
-    text = result.stdout + result.stderr
-    log.write_text(text)
-    errors = [line.strip() for line in text.splitlines() if _ERROR.search(line)]
-    if result.returncode != 0 or errors:
-        shown = "; ".join(errors[:3]) or f"exit status {result.returncode}"
-        raise BenchError(f"ngspice failed on {path.name}: {shown}")
-    return text
-
-
-def values(text):
-    """Every "name = value" line of a log, the value still as text."""
-    found = {}
-    for line in text.splitlines():
-        match = _VALUE.match(line)
-        if match:
-            found[match.group(1).lower()] = match.group(2)
-    return found
-
-
-def _float(name, text):
-    try:
-        return float(text)
-    except ValueError:
-        raise BenchError(f"{name} reads {text!r}, not a number") from None
 
 
 def measure(text, cycles):
@@ -249,41 +179,36 @@ def measure(text, cycles):
             missing = [name for name in names if name not in found]
             if missing:
                 raise BenchError(f"no value for {', '.join(missing[:4])}")
-            columns[column] = [_float(name, found[name]) for name in names]
+            columns[column] = [number(name, found[name]) for name in names]
         results[side] = fit.network(columns["x"], columns["residue"], columns["after"])
     return results
 
 
-def run(record, header, netlist, vdd, folder, cases=("full_scale", "mid_supply"), unit=None):
+def run(record, header, netlist, vdd, folder, cases=("full_scale", "mid_supply")):
     """Every case of the bench, with each side fitted on its own."""
-    template = TEMPLATE.read_text()
+    try:
+        template = TEMPLATE.read_text()
+    except OSError:
+        raise BenchError(f"no deck template at {TEMPLATE}") from None
     folder = Path(folder)
     # ngspice runs inside the folder, so a relative include would be read from there
     header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
     measured = {}
     for case in cases:
-        text, cycles = deck(template, record, header, netlist, vdd, case, unit)
+        text, cycles = deck(template, record, header, netlist, vdd, case)
         path = folder / f"network_{case}.spice"
         path.write_text(text)
         measured[case] = measure(simulate(path), cycles)
     return measured
 
 
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
 def main(argv=None):
-    root = Path(__file__).resolve().parent.parent
     try:
-        record = records.load(root / "design" / "sizing.json")
-        folder = Path(_environment("SIGNOFF_DIR"))
-        header = _environment("SIGNOFF_HEADER")
-        netlist = _environment("SIGNOFF_NETLIST")
-        vdd = float(_environment("SIGNOFF_VDD"))
+        record = records.load(ROOT / "design" / "sizing.json")
+        folder = Path(environment("SIGNOFF_DIR"))
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        vdd = float(environment("SIGNOFF_VDD"))
         predicted = network.predict_from_record(record)
         text = Path(netlist).read_text()
         from_lumps = {side: extracted.prediction(text, record, side) for side in "pn"}

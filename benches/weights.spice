@@ -1,20 +1,15 @@
-* network bench: nssar_ns behind two 64-unit DACs, case @CASE@
+* weights bench: bit-group steps and network of nssar_core
 .include "@HEADER@"
 .include "@NETLIST@"
 .option reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-17
 
-.subckt network_dac top @BITS@ spare
-@DAC@
-.ends network_dac
-
+* ideal switches stand in for the sampler cell, which is not built yet
 .model sampler sw vt=0.5 vh=0.1 ron=50 roff=1e12
 
-vdd vdd 0 {vdd}
+vdd vdd 0 @VDD@
 vss vss 0 0
 
-xdut top_p top_n g_p g_n s1 s2 s3 s3_b s4 vdd vss nssar_ns
-xdac_p top_p @BITS_P@ vdd network_dac
-xdac_n top_n @BITS_N@ vdd network_dac
+xdut top_p top_n @BITS_P@ @BITS_N@ g_p g_n s1 s2 s3 s3_b s4 vdd vss nssar_core
 ssample_p top_p in_p sample 0 sampler
 ssample_n top_n in_n sample 0 sampler
 

@@ -13,6 +13,7 @@
 | `make signoff` | builds, then runs `signoff run signoff/nssar.toml` |
 | `signoff run signoff/nssar.toml --only drc,lvs` | the quick loop while drawing |
 | `signoff sim signoff/nssar.toml network --corner ss_cold --schematic` | one bench at one corner, before layout |
+| `build/venv/bin/python design/major_carry.py --netlist N --header H --weights LOG` | holds the weights of a weights bench log to transistor-level runs at the major-carry codes |
 | `.ci/run` | what CI runs, from a clean clone with an empty HOME |
 
 The sign-off command is a tool of the machine. Nothing here wraps, copies or edits it, and

@@ -40,14 +40,16 @@ signoff/nssar.limits.toml, a locked copy that is never edited here.
 
 | cell | contents | state |
 |---|---|---|
-| nssar_ns | bC0, cC0 and the switches S1 to S4 of both sides, g shielded, with units of 3 um, b = 8 and c = 48 | drawn; its own DRC check, LVS and extraction pass, and the network bench meets its rows |
+| nssar_ns | bC0, cC0 and the switches S1 to S4 of both sides, g shielded, with units of 3 um, b = 12 and c = 56 | drawn; its own DRC check, LVS and extraction pass |
+| nssar_dac | both binary DACs of 64 units a side in one common-centroid array of 3 um units, in a ring of dummy units | drawn; its own DRC check, LVS and extraction pass |
+| nssar_core | nssar_dac joined to nssar_ns, the capacitor core | drawn; its own DRC check, LVS and extraction pass, and the network and weights benches run on it |
 
 The sizing record design/sizing.json holds every value that the generators read. Its
 sources are given in design/sizing.rst. Its unit, b, c and parasitic estimates are those
 that `bazshapesizer size specs/audio_band_4ms.yaml` chooses, and a test holds them equal.
 
 The drc check of the sign-off stands open with a reason that starts with 'tool:'. Magic
-segfaults now and then in its DRC of this cell with 3 um units, and a run that crashes
+segfaults now and then in its DRC of these cells with 3 um units, and a run that crashes
 gives no verdict. The layout's own check of Magic's full rules, layout/check.sh, stands in
 and runs Magic again after a crash (layout/README.md).
 
@@ -56,8 +58,9 @@ and runs Magic again after a crash (layout/README.md).
 | xschem/ | schematics, with literal device sizes |
 | layout/ | Magic Tcl scripts that draw the layouts into build/layout |
 | specs/ | converter specifications, the reference one first |
-| benches/ | the benches that signoff runs |
-| bazshapesizer/decks/ | the ngspice decks that the benches and the commands fill in |
+| benches/ | the entry scripts that signoff runs and the deck templates of the benches |
+| bazshapesizer/benches/ | the code of the benches |
+| bazshapesizer/decks/ | the ngspice decks that the commands fill in |
 | bazshapesizer/ | the Python package, with the parasitic model that `size` reads |
 | signoff/ | the sign-off configuration, the specification, the open items and the CI budget |
 | design/ | the sizing record, its sources, and the device and wiring studies |
@@ -66,32 +69,73 @@ and runs Magic again after a crash (layout/README.md).
 
 ## Network bench
 
-The bench puts the extracted nssar_ns behind two DACs of 64 kit MIM units and drives it
-through eight sample, redistribution and conversion cycles in each of two cases, a
-full-scale case and a case with the top plates at mid-supply. It fits the voltage on g
-after each redistribution against the sampled input and the stored residue, so that
-charge injection and offsets fall into a constant term. It prints the fitted zero and
-attenuation of each case and side, the prediction from the sizing record, the prediction
-from the extracted wiring, and the worst errors:
+The bench drives the extracted nssar_core, with its own drawn DAC, through eight sample,
+redistribution and conversion cycles in each of two cases, a full-scale case and a case
+with the top plates at mid-supply. Ideal switches stand in for the sampler, which is not
+drawn yet. The bench fits the voltage on g after each redistribution against the sampled
+input and the stored residue, so that charge injection and offsets fall into a constant
+term. It prints the fitted zero and attenuation of each case and side, the prediction from
+the sizing record, the prediction from the extracted wiring, and the worst errors:
 
 | figure | meaning |
 |---|---|
 | zero_error | largest absolute difference between the fitted and the predicted zero |
 | attenuation_error_pct | largest difference between the fitted and the predicted attenuation, in percent |
 
-In `signoff run signoff/nssar.toml` on the extracted cell of the commit that added the
-`size` command, the bench reads at tt:
+`signoff sim signoff/nssar.toml network --corner C`, on the extracted core of the commit
+that added nssar_dac and nssar_core, reads at tt:
 
 | value | zero | attenuation |
 |---|---|---|
-| predicted from the sizing record | 0.8648 | 7.994 |
-| predicted from the extracted wiring | 0.8648 | 7.994 |
-| measured, full scale, p and n | 0.8662, 0.8665 | 8.010, 8.034 |
-| measured, top at mid-supply, p and n | 0.8637, 0.8637 | 8.067, 8.069 |
+| predicted from the sizing record | 0.8525 | 7.613 |
+| predicted from the extracted wiring, p and n | 0.8525, 0.8525 | 7.612, 7.612 |
+| measured, full scale, p and n | 0.8532, 0.8534 | 7.634, 7.659 |
+| measured, top at mid-supply, p and n | 0.8506, 0.8506 | 7.686, 7.689 |
 
-Over the five corners the worst zero error is 0.0022 and the worst attenuation error is
-1.69 %, both at ff_cold. The prediction adds the plate A to plate B coupling of the record
-to b, since it lies across bC0.
+Over the five corners the worst zero error is 0.0040 and the worst attenuation error is
+1.67 %, both at ff_cold. The prediction adds the plate A to plate B coupling of the record
+to b, since it lies across bC0. The deck integrates with Gear's method, because the
+trapezoidal rule stalled on the opening of S4 at two corners.
+
+## Weights bench
+
+The bench measures, on the extracted nssar_core at each corner and mismatch sample, what
+the behavioural loop will run on. It samples a fixed input, closes S3 and S4, and grounds
+the bit groups of one side at a time. Each group's step on g and on the top plate is
+measured. A group's step alone swings the top plate by up
+to half the supply, and the S3 junctions bend it, so the bench builds the weights from the
+LSB's step and the major carry of each higher group, about a one-unit swing. The weights
+are normalised so that both sides together hold 126 units. The same deck fits the zero and
+the attenuation of each side, and `bazshapesizer.linearity` turns the weights into the
+DAC's DNL and INL over every code, with the differential LSB of two units.
+
+| figure | meaning |
+|---|---|
+| weight_bitK_p, weight_bitK_n | units of C0 that group K switches on each side |
+| weight_error_pct | largest distance of a weight from its ideal value, in percent |
+| dnl_lsb, inl_lsb | largest magnitude of the DNL and of the end-point INL, in LSB |
+| zero_p, attenuation_p and those of n | the network of each side |
+
+`signoff sim signoff/nssar.toml weights` on the same extracted core reads:
+
+| corner | largest weight error (%) | DNL (LSB) | INL (LSB) | zero, p | attenuation, p |
+|---|---|---|---|---|---|
+| tt | 0.37 | +0.0056 at code 32 | -0.0061 at code 28 | 0.8507 | 7.689 |
+| ss_cold | 0.28 | +0.0069 at code 32 | -0.0057 at code 14 | 0.8525 | 7.642 |
+| ss_hot | 0.31 | -0.0041 at code 24 | -0.0044 at code 28 | 0.8525 | 7.652 |
+| ff_cold | 0.45 | -0.0063 at code 24 | -0.0069 at code 28 | 0.8487 | 7.735 |
+| ff_hot | 0.33 | -0.0041 at code 8 | +0.0034 at code 19 | 0.8531 | 7.643 |
+
+The largest weight error is that of the p side's LSB at every corner, which carries 0.1 fF
+more coupling from its bottom plate to its top plate line than the mean unit. At tt the
+weights of bit5 to bit0 read 31.987, 16.001, 7.997, 3.999, 2.000 and 1.004 on the p side
+and 32.018, 15.995, 7.998, 3.999, 2.001 and 1.002 on the n side. The project's own rows
+dac_dnl and dac_inl hold both figures below 0.5 LSB. With `--samples 2` the two mismatch
+samples at tt read different weights, for example bit5_p of 31.983 and 31.985 units.
+
+`design/major_carry.py` checks the weights once against a second transistor-level run. It
+sets the major-carry codes of each bit, 0111..1 against 1000..0, on the extracted core and
+holds each carry step of the top plate to the weights within a quarter of a unit.
 
 ## Command line
 
@@ -203,15 +247,18 @@ margin.
 | 1 | no candidate meets the figures (the message gives the nearest), or a run failed |
 | 2 | the specification or an argument is refused |
 
-On the reference specification it chooses 3 um units of 19.845 fF, b = 8 and c = 48,
-2.381 pF a side, with c_p of 34.9 fF (1.76 units). Its worst of 30 seeds reads an SNDR of
-59.07 dB and a shaping gain of 11.30 dB, and the gain at 20 kHz reads 7.17 dB. Every seed
-still meets both rows with c_p grown by 39.2 fF. With the level drawn within 1.5 % on each
-seed the worst gain reads 8.85 dB, below the row, because the unplugged array's in-band
-noise swings with the level (design review, case R14). The plan's start point, 4 um units with
-b = 16 and c = 96, holds 6.06 pF a side. These figures are from
+On the reference specification it chooses 3 um units of 19.845 fF, b = 4 and c = 24,
+1.826 pF a side, with c_p of 27.1 fF (1.37 units). Its worst of 30 seeds reads an SNDR of
+59.69 dB and a shaping gain of 11.06 dB, and the gain at 20 kHz reads 7.93 dB. Every seed
+still meets both rows with c_p grown by 10.2 fF. With the level drawn within 1.5 % on each
+seed the worst gain reads 8.25 dB, below the row, because the unplugged array's in-band
+noise swings with the level (design review, case R14). The plan's start point, 4 um units
+with b = 16 and c = 96, holds 6.06 pF a side. These figures are from
 `bazshapesizer size specs/audio_band_4ms.yaml --out build/nssar` on the commit that added
-the edge cases of the wiring study.
+nssar_dac and nssar_core, whose parasitic model holds the drawn core's top-plate wiring
+of 63.7 fF a side. Before the DAC was drawn the search chose b = 8 and c = 48. The choice
+moves between candidates whose figures lie within a few tenths of a dB of the margin, so a
+change of 1 % in one parasitic can move it (R14).
 
 `make size-benchmark` times `size` on the reference specification, best of three, and one
 loop run of 30 seeds on 8192 points with its FFT, best of five, both on one core with one
