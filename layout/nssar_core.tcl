@@ -93,7 +93,7 @@ proc build {} {
     }
 
     # vdd taps the line of nssar_ns right of the clocks and climbs the left side to the DAC's bus
-    lassign [dict get $ns vdd] - vdd_x vdd_y
+    lassign [dict get $ns vdd] - - vdd_y
     lassign [dict get $ns s4] - s4_x
     set tap [expr {$s4_x + 1.0}]
     set y [dict get $level vdd]
@@ -106,7 +106,6 @@ proc build {} {
     hbar m3 $bus 0.4 [expr {$x_vdd - 0.2}] [expr {$dac_left + 0.4}]
 
     # ports of the top cell
-    set top [expr {$dac_y + [dict get $dac top]}]
     port_label top_p m4 [expr {$x_top_p - 0.2}] [expr {$ns_top + 0.2}] [expr {$x_top_p + 0.2}] [expr {$ns_top + 0.6}] 1
     port_label top_n m4 [expr {$x_top_n - 0.2}] [expr {$ns_top + 0.2}] [expr {$x_top_n + 0.2}] [expr {$ns_top + 0.6}] 2
     set index 3
@@ -132,7 +131,6 @@ proc build {} {
 
     save nssar_core
     gds write nssar_core.gds
-    return [dict create top $top left $core_left]
 }
 
 # Magic saves crash backups on a timer and checks DRC in the background

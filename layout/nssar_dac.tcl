@@ -246,7 +246,6 @@ proc draw_dac {top_offset} {
         dict set bus_y $name $y
         set y [expr {$y + $dac_bus_pitch}]
     }
-    set top [expr {$y - $dac_bus_pitch + $dac_bus_width / 2.0 + 0.3}]
     foreach name $order {
         hbar m3 [dict get $bus_y $name] $dac_bus_width $outer_left $outer_right
     }
@@ -281,8 +280,8 @@ proc draw_dac {top_offset} {
     port_label vss m3 $outer_left $tab0 [expr {$outer_left + 0.4}] $tab1 [expr {$index + 1}]
 
     save nssar_dac
-    set drawn [dict create left $outer_left right $outer_right bottom $bottom top $top x_p $x_p x_n $x_n \
-        centre_x $centre_x tab [list $tab0 $tab1] vdd_y [dict get $bus_y vdd]]
+    set drawn [dict create left $outer_left right $outer_right bottom $bottom centre_x $centre_x \
+        tab [list $tab0 $tab1] vdd_y [dict get $bus_y vdd]]
     foreach name $order {
         dict set drawn bus_$name [dict get $bus_y $name]
     }
