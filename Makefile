@@ -80,9 +80,9 @@ size-benchmark: $(BIN)/bazshapesizer
 	$(ONE_CORE) $(BIN)/python -m timeit -n 1 -r 3 -s "import subprocess" \
 		"subprocess.run(['$(BIN)/bazshapesizer', 'size', 'specs/audio_band_4ms.yaml', \
 		'--out', 'build/size_benchmark'], check=True, stdout=subprocess.DEVNULL)"
-	$(ONE_CORE) $(BIN)/python -m timeit -n 1 -r 5 -s "from bazshapesizer import size, spec; \
-		s = spec.load('specs/audio_band_4ms.yaml'); \
-		item = size.design(6, 3, 19.845, 12, 56, size.load_parasitics())" \
+	$(ONE_CORE) $(BIN)/python -m timeit -n 1 -r 5 -s "from bazshapesizer import record, size, spec; \
+		s = spec.load('specs/audio_band_4ms.yaml'); r = record.load('$(RECORD)'); \
+		item = size.design(r['bits'], r['unit']['w_um'], r['unit']['c_ff'], r['b'], r['c'], size.load_parasitics())" \
 		"size.evaluate(s, 6, [item], size.SEEDS, runs=('edge_plugged',))"
 
 test: $(BIN)/bazshapesizer

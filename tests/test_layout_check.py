@@ -83,3 +83,22 @@ def test_a_run_without_its_verdict_fails(project):
 def test_missing_magic_fails(project):
     result, calls, kept = check(project)
     assert (result.returncode, calls, kept) == (1, 0, False)
+
+
+def test_a_missing_cell_name_fails(project):
+    fake_magic(project, CLEAN)
+    environment = dict(os.environ, PATH=f"{project / 'bin'}:/usr/bin:/bin")
+    result = subprocess.run(["bash", "layout/check.sh", "magicrc"], cwd=project, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not (project / "calls").exists()
+
+
+def test_the_verdict_of_another_cell_does_not_pass(project):
+    (project / "build" / "layout" / "nssar_dac.gds").write_bytes(b"gds")
+    fake_magic(project, CLEAN)
+    environment = dict(os.environ, PATH=f"{project / 'bin'}:/usr/bin:/bin")
+    result = subprocess.run(["bash", "layout/check.sh", "magicrc", "nssar_dac"], cwd=project, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert not (project / "build" / "layout" / "nssar_dac.gds").exists()

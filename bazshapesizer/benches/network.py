@@ -68,16 +68,22 @@ def stimulus(record, vdd, case):
                 x = ((0.5 + offset) * vdd - gains["top_residue_gain"] * residue[side]) / gains["top_input_gain"]
             else:
                 raise BenchError(f"no case {case}")
-            g = gains["input_gain"] * x + gains["residue_gain"] * residue[side]
-            top = gains["top_input_gain"] * x + gains["top_residue_gain"] * residue[side]
             target = TARGETS[(index + (side == "n") * 3) % len(TARGETS)]
-            code = min(full, max(0, round((target - g) / (gains["g_step"] * vdd))))
-            while code and top + code * gains["top_step"] * vdd < LOWEST_TOP_V:
-                code -= 1
-            residue[side] = g + code * gains["g_step"] * vdd
+            code, residue[side] = conversion(gains, x, residue[side], target, vdd, full)
             cycle[side] = {"x": x, "code": code}
         cycles.append(cycle)
     return cycles
+
+
+def conversion(gains, x, residue, target, vdd, full):
+    """The code that brings g nearest a target without taking the top plate below LOWEST_TOP_V,
+    and the residue that it leaves on g."""
+    g = gains["input_gain"] * x + gains["residue_gain"] * residue
+    top = gains["top_input_gain"] * x + gains["top_residue_gain"] * residue
+    code = min(full, max(0, round((target - g) / (gains["g_step"] * vdd))))
+    while code and top + code * gains["top_step"] * vdd < LOWEST_TOP_V:
+        code -= 1
+    return code, g + code * gains["g_step"] * vdd
 
 
 def _pwl(name, node, points):

@@ -1,8 +1,9 @@
 import sys
 from pathlib import Path
 
-from .. import fit, linearity, network
+from .. import fit, linearity, loop, network
 from .. import record as records
+from .network import bit_names, conversion
 from .ngspice import BenchError, environment, number, simulate, values
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -27,15 +28,6 @@ TOP_OFFSETS = (0.0, 0.02, -0.025, 0.01, -0.005, 0.028)
 
 # the g that each conversion aims at, in V, so that the stored residues spread
 TARGETS = (0.12, 0.03, 0.19, 0.07, 0.15, 0.05)
-LOWEST_TOP_V = 0.05
-
-
-def ideal(bits):
-    return [2 ** position for position in reversed(range(bits))]
-
-
-def bit_names(bits, side):
-    return " ".join(f"bit{position}_{side}" for position in reversed(range(bits)))
 
 
 def weight_holds(bits):
@@ -112,12 +104,8 @@ def stimulus(record, vdd, cycles):
             x = (top - gains["top_residue_gain"] * residue[side]) / gains["top_input_gain"]
             if not 0 < x <= vdd:
                 raise BenchError(f"cycle {index} needs an input of {x:.4g} V on side {side}")
-            g = gains["input_gain"] * x + gains["residue_gain"] * residue[side]
             target = TARGETS[(index + (side == "n") * 3) % len(TARGETS)]
-            code = min(full, max(0, round((target - g) / (gains["g_step"] * vdd))))
-            while code and top + code * gains["top_step"] * vdd < LOWEST_TOP_V:
-                code -= 1
-            residue[side] = g + code * gains["g_step"] * vdd
+            code, residue[side] = conversion(gains, x, residue[side], target, vdd, full)
             cycle[side] = {"x": x, "code": code}
         plan.append(cycle)
     return plan
@@ -198,8 +186,8 @@ def deck(template, record, header, netlist, vdd, plan):
         "HEADER": header,
         "NETLIST": netlist,
         "VDD": f"{vdd:.6g}",
-        "BITS_P": bit_names(record["bits"], "p"),
-        "BITS_N": bit_names(record["bits"], "n"),
+        "BITS_P": bit_names(record["bits"], "_p"),
+        "BITS_N": bit_names(record["bits"], "_n"),
         "SOURCES": sources(record, vdd, plan),
         "STOP": f"{plan['times'][-1]['release'] + 5:.4f}",
         "MEASURES": measures(plan),
@@ -297,7 +285,7 @@ def weights(measured, plan, bits):
             raise BenchError(f"the carries of side {side} give a weight at or below zero: {side_weights}")
         result["weights"][side] = side_weights
         result["errors_pct"][side] = [100 * (weight / nominal - 1) for weight, nominal in
-                                      zip(side_weights, ideal(bits))]
+                                      zip(side_weights, loop.ideal_weights(bits))]
         result["unit_top"][side] = sum(amounts["top"][side]) / sum(side_weights)
         for step, amount in zip(steps["g"][side], amounts["g"][side]):
             result["step_against_carry_pct"] = max(result["step_against_carry_pct"], 100 * abs(step / amount - 1))
