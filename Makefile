@@ -15,7 +15,7 @@ $(BIN)/bazshapesizer: pyproject.toml
 	$(BIN)/pip install --quiet -e .[test]
 	touch $@
 
-CELLS := nssar_ns nssar_dac nssar_core
+CELLS := nssar_ns nssar_dac nssar_core nssar_comp
 
 netlist: $(CELLS:%=build/xschem/%.spice)
 
@@ -28,7 +28,8 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 		-o build/xschem -N $*.spice $<
 	test -s $@
 
-layout: build/layout/nssar_ns.gds build/layout/nssar_dac.gds build/layout/nssar_core.gds
+layout: build/layout/nssar_ns.gds build/layout/nssar_dac.gds build/layout/nssar_core.gds \
+	build/layout/nssar_comp.gds
 
 build/layout/sizing.tcl: $(RECORD) $(BIN)/bazshapesizer bazshapesizer/record.py bazshapesizer/placement.py
 	mkdir -p build/layout
@@ -41,6 +42,13 @@ build/layout/nssar_ns.gds: layout/nssar_ns.tcl $(SHARED)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nssar_ns.tcl < /dev/null > build/layout/nssar_ns.log 2>&1 \
 		|| { tail -n 40 build/layout/nssar_ns.log; rm -f $@; exit 1; }
 	layout/check.sh $(MAGICRC) nssar_ns
+	test -s $@
+
+build/layout/nssar_comp.gds: layout/nssar_comp.tcl $(SHARED)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nssar_comp.tcl < /dev/null > build/layout/nssar_comp.log 2>&1 \
+		|| { tail -n 40 build/layout/nssar_comp.log; rm -f $@; exit 1; }
+	layout/check.sh $(MAGICRC) nssar_comp
 	test -s $@
 
 # one Magic run draws the DAC and joins it to nssar_ns as drawn
@@ -60,7 +68,7 @@ device-caps:
 	echo ".lib $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice tt" > build/device_caps/models.spice
 	printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > build/device_caps/.spiceinit
 	cd build/device_caps && SPICE_USERINIT_DIR=. ngspice -b device_caps.spice > device_caps.log 2>&1
-	grep -E '^(bias|plate_b_ff|comparator_input_ff)' build/device_caps/device_caps.log
+	grep -E '^(bias|plate_b_ff)' build/device_caps/device_caps.log
 
 # wiring on g and plate A over a grid of drawn sizes, each drawn and extracted in a copy
 g-wiring: $(BIN)/bazshapesizer

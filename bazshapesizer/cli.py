@@ -4,6 +4,7 @@ import sys
 
 import click
 
+from . import comparator as comparators
 from . import loop, network, spectrum
 from . import ntf as ntfs
 from . import record as records
@@ -101,7 +102,8 @@ def size(spec_path, out):
         sys.exit(2)
     try:
         result = sizes.size(spec, specs.KITS[spec["kit"]])
-    except (sizes.SizeError, loop.LoopError, network.NetworkError, spectrum.SpectrumError) as error:
+    except (sizes.SizeError, loop.LoopError, network.NetworkError, spectrum.SpectrumError,
+            comparators.ComparatorError) as error:
         click.echo(f"error: {error}", err=True)
         sys.exit(1)
     if result["chosen"] is None:

@@ -5,6 +5,8 @@ from . import placement
 
 SWITCHES = ("s1", "s2", "s3_n", "s3_p", "s4")
 NODES = ("top", "plate_a", "plate_b", "g")
+COMPARATOR = ("clock_p", "clock_n", "tail", "input", "capacitor", "latch_p", "latch_n", "reset", "buffer_p",
+              "buffer_n", "ready_p", "ready_n")
 
 
 class RecordError(ValueError):
@@ -29,6 +31,14 @@ def _section(data, key, where="record"):
     return data[key]
 
 
+def _device(device, name):
+    _number(_section(device, "w_um", name), f"{name}.w_um")
+    _number(_section(device, "l_um", name), f"{name}.l_um")
+    _number(_section(device, "fingers", name), f"{name}.fingers", integer=True)
+    if not isinstance(_section(device, "device", name), str):
+        raise RecordError(f"{name}.device is not a name")
+
+
 def load(path):
     """Read a sizing record and check every field that the generators and benches use."""
     try:
@@ -51,12 +61,18 @@ def check(data):
         raise RecordError("unit.device is not a name")
     switches = _section(data, "switches")
     for name in SWITCHES:
-        switch = _section(switches, name, "switches")
-        _number(_section(switch, "w_um", name), f"{name}.w_um")
-        _number(_section(switch, "l_um", name), f"{name}.l_um")
-        _number(_section(switch, "fingers", name), f"{name}.fingers", integer=True)
-        if not isinstance(_section(switch, "device", name), str):
-            raise RecordError(f"{name}.device is not a name")
+        _device(_section(switches, name, "switches"), name)
+    comparator = _section(data, "comparator")
+    devices = _section(comparator, "devices", "comparator")
+    for name in COMPARATOR:
+        _device(_section(devices, name, "comparator.devices"), f"comparator.{name}")
+    _number(_section(comparator, "reset_ns", "comparator"), "comparator.reset_ns")
+    predicted = _section(comparator, "predicted", "comparator")
+    if not isinstance(predicted, dict) or not predicted:
+        raise RecordError("comparator.predicted holds no corner")
+    for corner, figures in predicted.items():
+        _number(_section(figures, "noise_uv", f"comparator.predicted.{corner}"),
+                f"comparator.predicted.{corner}.noise_uv")
     parasitics = _section(data, "parasitics_ff")
     for part in ("devices", "wiring"):
         lumps = _section(parasitics, part, "parasitics_ff")
@@ -85,4 +101,9 @@ def tcl(record):
         switch = record["switches"][name]
         lines += [f"set {name}_device {switch['device']}", f"set {name}_w {switch['w_um']}",
                   f"set {name}_l {switch['l_um']}", f"set {name}_fingers {switch['fingers']}"]
+    for name in COMPARATOR:
+        device = record["comparator"]["devices"][name]
+        lines += [f"set comparator_{name}_device {device['device']}", f"set comparator_{name}_w {device['w_um']}",
+                  f"set comparator_{name}_l {device['l_um']}",
+                  f"set comparator_{name}_fingers {device['fingers']}"]
     return "\n".join(lines) + "\n" + placement.tcl(record["bits"])

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 import yaml
 
+from . import comparator as comparators
 from . import loop, network, spectrum
 
 POINTS = 8192
@@ -33,7 +34,7 @@ C_MOST = 512
 
 SAMPLE_SHARE = 0.24
 REDISTRIBUTE_NS = 20.0
-UNSIZED = ("switches", "comparator", "sampler", "logic")
+UNSIZED = ("switches", "sampler", "logic")
 
 WIRING = Path(__file__).resolve().parent / "wiring.yaml"
 DEVICES = Path(__file__).resolve().parent / "devices.yaml"
@@ -43,6 +44,38 @@ WIRING_KEYS = ("fixed_ff", "per_um_ff", "count_ff", "count_um_ff", "count_um2_ff
 DEVICE_NODES = network.NODES + ("comparator",)
 UNIT_DECK = Path(__file__).resolve().parent / "decks" / "unit_caps.spice"
 LIBRARY = "libs.tech/combined/sky130.lib.spice"
+
+
+# The comparator aims at two thirds of its noise row at its noisiest corner, and its
+# decision gets a quarter of each decision's share of the conversion. The extracted cell
+# decided up to 8 % slower than the model with its wiring estimates, so the model is held
+# to 85 % of that share.
+NOISE_AIM = 2.0 / 3.0
+DECISION_SHARE = 0.25
+DECISION_MARGIN = 0.85
+NOISIEST = "ff_hot"
+DECIDING = "ss_cold"
+RESET_NS = 2.0
+CAPACITOR_WIDTHS_UM = (1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0)
+TAIL_LENGTHS_UM = (0.6, 0.5, 0.45, 0.4, 0.35, 0.3)
+TAIL_WIDTH_UM = 1.0
+
+
+def _fet(kind, w, l, fingers=1):
+    return {"device": f"sky130_fd_pr__{kind}", "w_um": w, "l_um": l, "fingers": fingers}
+
+
+# The input pair's width puts it near gm/Id of 15 in the integration, and its input
+# capacitance in reset stays under the comparator's share of c_p.
+COMPARATOR_DEVICES = {
+    "clock_p": _fet("pfet_01v8", 2, 0.15), "clock_n": _fet("nfet_01v8", 1, 0.15),
+    "input": _fet("pfet_01v8", 16, 0.3, 8),
+    "latch_p": _fet("pfet_01v8", 1, 0.15), "latch_n": _fet("nfet_01v8", 1, 0.15),
+    "reset": _fet("nfet_01v8", 0.5, 0.15), "buffer_p": _fet("pfet_01v8", 0.84, 0.15),
+    "buffer_n": _fet("nfet_01v8", 0.42, 0.15), "ready_p": _fet("pfet_01v8", 0.84, 0.15),
+    "ready_n": _fet("nfet_01v8", 0.84, 0.15),
+}
+CAPACITOR_LENGTH_UM = 2.0
 
 
 class SizeError(RuntimeError):
@@ -391,7 +424,65 @@ def size(spec, kit_folder):
     _, codes, slots = evaluate(spec, spec["bits"], [item], SEEDS[:1])
     result["codes"] = {run: codes[index] for index, (_, run, _) in enumerate(slots)}
     result["headroom"] = headroom(spec, item)
+
+    held = result["headroom"]["held_ff"] or 0.0
+    allowed = model["devices"]["comparator"]["ff"] + held
+    with tempfile.TemporaryDirectory(prefix="bazshapesizer_comparator_") as folder:
+        result["comparator"] = size_comparator(spec, phases, allowed, kit_folder, folder)
     return result
+
+
+def comparator_devices(capacitor_um, tail_um):
+    return dict(COMPARATOR_DEVICES, capacitor=_fet("pfet_01v8", capacitor_um, CAPACITOR_LENGTH_UM),
+                tail=_fet("pfet_01v8", TAIL_WIDTH_UM, tail_um))
+
+
+def size_comparator(spec, phases, allowed_ff, kit_folder, folder):
+    """The longest tail and, for it, the narrowest integration capacitor that meet the noise aim at
+    every corner and the decision budget at the slowest.
+
+    A longer tail draws less current, which keeps the input pair nearer weak inversion and costs
+    less noise, but integrates more slowly. Each candidate runs first at the corner that the
+    model finds noisiest, then at the slowest, and all five corners run only for one that meets
+    both. A shorter tail never needs a narrower capacitor, so the search of each tail starts at
+    the width where the last one stopped. The input capacitance in reset must stay within what
+    c_p allows.
+    """
+    aim_uv = NOISE_AIM * spec["figures"]["comparator_noise_uv"]
+    decision_budget = DECISION_SHARE * phases["convert"] / spec["bits"]
+    decision_aim = DECISION_MARGIN * decision_budget
+    tried = []
+    start = 0
+    for tail in TAIL_LENGTHS_UM:
+        for index in range(start, len(CAPACITOR_WIDTHS_UM)):
+            width = CAPACITOR_WIDTHS_UM[index]
+            devices = comparator_devices(width, tail)
+            noisiest = comparators.predict(devices, spec, kit_folder, folder, names=(NOISIEST,))
+            figures = {"tail_um": tail, "capacitor_um": width, "noise_uv": noisiest[NOISIEST]["noise_uv"],
+                       "decision_ns": None}
+            tried.append(figures)
+            if figures["noise_uv"] > aim_uv:
+                continue
+            start = index
+            slowest = comparators.predict(devices, spec, kit_folder, folder, names=(DECIDING,))
+            figures["decision_ns"] = slowest[DECIDING]["decision_ns"]
+            if figures["decision_ns"] > decision_aim:
+                break
+            predicted = comparators.predict(devices, spec, kit_folder, folder)
+            figures["noise_uv"] = max(corner["noise_uv"] for corner in predicted.values())
+            if figures["noise_uv"] <= aim_uv:
+                input_ff = max(corner["input_ff"] for corner in predicted.values())
+                if input_ff > allowed_ff:
+                    raise SizeError(f"the comparator's input capacitance of {input_ff:.1f} fF exceeds the "
+                                    f"{allowed_ff:.1f} fF that c_p allows")
+                return {"devices": devices, "tried": tried, "aim_uv": aim_uv, "allowed_ff": allowed_ff,
+                        "decision_budget_ns": decision_budget, "decision_aim_ns": decision_aim,
+                        "predicted": predicted}
+        else:
+            raise SizeError(f"no integration capacitor up to {CAPACITOR_WIDTHS_UM[-1]:g} um brings the predicted "
+                            f"comparator noise to {aim_uv:.0f} uV with a tail of {tail:g} um")
+    raise SizeError(f"no tail down to {TAIL_LENGTHS_UM[-1]:g} um decides within {decision_aim:.2f} ns at "
+                    f"{DECIDING} with the noise at {aim_uv:.0f} uV")
 
 
 def describe(item):
@@ -442,7 +533,29 @@ def record(result, spec_path):
             "model": result["model"],
         },
         "timing_ns": {key: round(value, 3) for key, value in result["timing_ns"].items()},
+        "comparator": comparator_record(result["comparator"]),
         "unsized": list(UNSIZED),
+    }
+
+
+def comparator_record(sized):
+    return {
+        "devices": sized["devices"],
+        "reset_ns": RESET_NS,
+        "noise_aim_uv": round(sized["aim_uv"], 1),
+        "decision_budget_ns": round(sized["decision_budget_ns"], 3),
+        "decision_aim_ns": round(sized["decision_aim_ns"], 3),
+        "input_allowed_ff": round(sized["allowed_ff"], 2),
+        "model": {"gamma": comparators.GAMMA, "latch_v": comparators.LATCH_V,
+                  "common_mode_v": comparators.COMMON_MODE_V, "hold_v": comparators.HOLD_V,
+                  "wiring_ff": comparators.WIRING_FF},
+        "predicted": {corner: {"noise_uv": round(figures["noise_uv"], 1),
+                               "gm_us": round(1e6 * figures["gm"], 2),
+                               "current_ua": round(1e6 * figures["current"], 3),
+                               "integration_ns": round(1e9 * figures["integration_s"], 4),
+                               "input_ff": round(figures["input_ff"], 2),
+                               "decision_ns": round(figures["decision_ns"], 4)}
+                      for corner, figures in sized["predicted"].items()},
     }
 
 
@@ -501,6 +614,25 @@ def report(result):
         grow = f"{room['held_ff']:.1f} fF, and misses at {room['missed_ff']:.1f} fF"
     lines += ["c_p headroom",
               f"  every seed meets both rows with c_p grown by {grow} (steps of {room['step_ff']:.2f} fF)", ""]
+
+    sized = result["comparator"]
+    capacitor = sized["devices"]["capacitor"]
+    lines += ["comparator",
+              f"  StrongARM latch with a PMOS input pair, integration capacitor {capacitor['w_um']:g} by "
+              f"{capacitor['l_um']:g} um, tail {sized['devices']['tail']['w_um']:g} by "
+              f"{sized['devices']['tail']['l_um']:g} um",
+              f"  aim {sized['aim_uv']:.0f} uV at every corner, decision within {sized['decision_aim_ns']:.2f} ns "
+              f"at {DECIDING} in the model",
+              "  tried (tail um, capacitor um, noise uV, decision ns): " + ", ".join(
+                  f"({tried['tail_um']:g}, {tried['capacitor_um']:g}, {tried['noise_uv']:.0f}, "
+                  + (f"{tried['decision_ns']:.2f})" if tried["decision_ns"] is not None else "-)")
+                  for tried in sized["tried"]),
+              f"  {'corner':<9}{'noise uV':>10}{'gm uS':>8}{'T ns':>8}{'C_in fF':>9}{'decision ns':>13}"]
+    for corner, figures in sized["predicted"].items():
+        lines.append(f"  {corner:<9}{figures['noise_uv']:10.1f}{1e6 * figures['gm']:8.1f}"
+                     f"{1e9 * figures['integration_s']:8.3f}{figures['input_ff']:9.2f}{figures['decision_ns']:13.3f}")
+    lines += [f"  input capacitance allowed by c_p {sized['allowed_ff']:.1f} fF, decision budget "
+              f"{sized['decision_budget_ns']:.2f} ns at {DECIDING}", ""]
 
     lines += ["candidates run on all seeds",
               "  unit   b    c  total pF   SNDR mean  worst   gain mean  worst  low gain mean  worst  meets"]

@@ -18,11 +18,6 @@ xs3n top s3 a 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4
 xs3p a s3_b top vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xs4 b s4 g 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* comparator input PMOS at the low end of its common-mode range
-vinput input 0 dc 0.1 ac 0
-vinput_drain input_drain 0 0.9
-xinput input_drain input vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
 .control
 set num_threads=1
 
@@ -62,11 +57,5 @@ ac lin 1 1e6 1e6
 let c_g = abs(imag(i(vg))) / (2 * pi * 1e6) * 1e15
 echo plate_b_ff $plate_b_ff g_ff $&c_g
 
-* comparator input, gate to every other terminal
-alter vg ac=0
-alter vinput ac=1
-ac lin 1 1e6 1e6
-let c_input = abs(imag(i(vinput))) / (2 * pi * 1e6) * 1e15
-echo comparator_input_ff $&c_input
 .endc
 .end

@@ -13,8 +13,10 @@ findings are R14 to R19, with the failing cases as the project's own runs give t
 change that drew nssar_dac and nssar_core moved the reference sizing again, to b = 4 and
 c = 24, through the search of ``size`` with the extracted core in its parasitic model. It
 changes no part of the plan and was not reviewed, and its figures stand in R14, R16 and
-R19. Each row gives the failing case, its severity, the fix, and the test or run that
-covers it. Where that test belongs to a part that is not built yet, the row says so, and
+R19. The comparator, nssar_comp, follows the plan too, except that its bench draws the
+noise with ngspice's trrandom sources in place of trnoise, which does not follow a seed on
+this machine. That change was not reviewed. Each row gives the failing case, its severity,
+the fix, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and
 the part stands on the list of open items.
 
 .. list-table::
@@ -61,7 +63,8 @@ the part stands on the list of open items.
        holds that two seeds on kit MIM units give different weights and that one seed
        repeats. ``signoff sim signoff/nssar.toml weights --samples 2`` on the extracted
        core gave bit5_p of 31.983 and 31.985 units and bit3_n of 7.990 and 7.994 units.
-       The comparator offset is not measured yet, because the comparator is not drawn.
+       The comparator bench finds the trip point of the extracted nssar_comp in each
+       sample as ``trip_uv``. The loop does not read it yet.
    * - R4
      - With comparator noise or a 0.2 mV offset, the codes of the loop and of a noisy
        transistor-level run part within a few conversions, and the stored residue then
@@ -165,8 +168,12 @@ the part stands on the list of open items.
        the comparator bench is to hold the step below 100 uV at every corner.
      - ``test_kickback_on_the_stored_residue_costs_shaping_gain`` in tests/test_loop.py
        prints the worst-of-30 gain with and without a 300 uV step. ``size`` runs the loop
-       with the specification's 100 uV step. The comparator bench that measures the step
-       is not built yet.
+       with the specification's 100 uV step. The comparator bench prints the step as
+       ``comparator.kickback_uv``, measured on the extracted nssar_comp with the record's
+       load on g for both signs of the last decision, and the project's row
+       comparator_kickback holds it below 100 uV at every corner. In the sign-off run of the
+       commit that added nssar_comp the largest step is 7.1 uV, at ff_cold after a
+       decision with out_n high, with S4 opening 2 ns after the clock falls.
    * - R11
      - Drawn white noise over the 408 in-band bins of 8192 points scatters the SNDR by
        about 0.22 dB, so a 0.2 dB bar fails a correct FFT in 37 % of seeds.

@@ -24,6 +24,8 @@ def test_tcl_carries_every_switch(record):
     assert "set dac_columns 16\n" in text and text.count(" p bit5}") == 32
     for name in records.SWITCHES:
         assert f"set {name}_w " in text and f"set {name}_fingers " in text
+    for name in records.COMPARATOR:
+        assert f"set comparator_{name}_w " in text and f"set comparator_{name}_device sky130_fd_pr__" in text
 
 
 def test_missing_file_fails(tmp_path):
@@ -53,6 +55,12 @@ def test_garbled_file_fails(tmp_path):
     lambda data: data["parasitics_ff"].pop("plate_a_to_plate_b"),
     lambda data: data["parasitics_ff"].update(plate_a_to_plate_b=-0.1),
     lambda data: data["parasitics_ff"].update(plate_a_to_plate_b="3"),
+    lambda data: data.pop("comparator"),
+    lambda data: data["comparator"]["devices"].pop("input"),
+    lambda data: data["comparator"]["devices"]["capacitor"].update(l_um=0),
+    lambda data: data["comparator"].pop("reset_ns"),
+    lambda data: data["comparator"].update(predicted={}),
+    lambda data: data["comparator"]["predicted"]["ff_hot"].update(noise_uv="193"),
 ])
 def test_garbled_fields_fail(record, change):
     data = copy.deepcopy(record)

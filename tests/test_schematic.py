@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from bazshapesizer import placement
+from bazshapesizer import comparator, placement
 from bazshapesizer import record as records
 
 SWITCH_OF = {"S1": "s1", "S2": "s2", "S3N": "s3_n", "S3P": "s3_p", "S4": "s4"}
@@ -66,3 +66,31 @@ def test_dac_groups_carry_the_placement_counts(dac_schematic, record, side):
 
 def test_dac_dummies_fill_the_ring(dac_schematic, record):
     assert int(dac_schematic["CD"][1]["MF"]) == len(placement.dummies(record["bits"]))
+
+
+@pytest.fixture
+def comparator_schematic(root):
+    return instances((root / "xschem" / "nssar_comp.sch").read_text())
+
+
+def test_comparator_carries_the_record_sizes(comparator_schematic, record):
+    devices = record["comparator"]["devices"]
+    drawn = sorted(name for name, (symbol, _) in comparator_schematic.items() if symbol.startswith("sky130_fd_pr/"))
+    assert drawn == sorted(instance.removeprefix("X") for instance, _, _ in comparator.INSTANCES)
+    for instance, _, role in comparator.INSTANCES:
+        symbol, properties = comparator_schematic[instance.removeprefix("X")]
+        device = devices[role]
+        halves = comparator.HALVES.get(role, 1)
+        assert symbol == f"sky130_fd_pr/{device['device'].removeprefix('sky130_fd_pr__')}.sym", instance
+        assert float(properties["W"]) == pytest.approx(device["w_um"] / halves), instance
+        assert float(properties["L"]) == device["l_um"], instance
+        assert int(properties["nf"]) == device["fingers"] // halves, instance
+        assert "MF" not in properties and properties.get("mult", "1") == "1", instance
+
+
+def test_comparator_netlist_wires_the_model_topology(root):
+    path = root / "build" / "xschem" / "nssar_comp.spice"
+    assert path.is_file(), "no netlist of nssar_comp: make netlist writes it"
+    lines = [line.split() for line in path.read_text().splitlines() if line.startswith("X")]
+    wired = {fields[0]: " ".join(fields[1:5]) for fields in lines}
+    assert wired == {instance: nets for instance, nets, _ in comparator.INSTANCES}

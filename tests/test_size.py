@@ -43,6 +43,10 @@ def test_reference_choice_is_the_committed_record(reference, record):
             assert record["parasitics_ff"][part][node] == pytest.approx(value, abs=0.05), (part, node)
     assert record["parasitics_ff"]["plate_a_to_plate_b"] == pytest.approx(
         chosen["parasitics_ff"]["plate_a_to_plate_b"], abs=0.05)
+    assert chosen["comparator"]["devices"] == record["comparator"]["devices"]
+    assert chosen["comparator"]["reset_ns"] == record["comparator"]["reset_ns"]
+    for corner, figures in chosen["comparator"]["predicted"].items():
+        assert record["comparator"]["predicted"][corner]["noise_uv"] == pytest.approx(figures["noise_uv"], abs=0.2)
 
 
 def test_reference_writes_its_sections(reference):

@@ -1,0 +1,273 @@
+import math
+import shutil
+import subprocess
+
+import numpy
+import pytest
+
+from bazshapesizer.benches import comparator as bench
+from bazshapesizer.benches.ngspice import BenchError
+
+CELL = """* netlist
+.subckt nssar_comp g_p g_n clk out_p out_n
++ ready vdd vss
+XIN_P1 x_p g_p tail vdd sky130_fd_pr__pfet_01v8 W=8 L=0.3 nf=4
+XLP_P o_p o_n x_p vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
+XLP_N o_n o_p x_n vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
+.ends
+"""
+
+
+def test_source_amplitude_by_hand():
+    # 2 A^2 step = density: 2e-16 V^2/Hz held for 100 ps gives 1 mV rms
+    assert bench.source_amplitude(2e-16, 1e-10) == pytest.approx(1e-3, rel=1e-12)
+
+
+@pytest.mark.parametrize("density, step", [(0.0, 1e-10), (1e-16, 0.0), (-1e-16, 1e-10)])
+def test_source_amplitude_refuses_nothing_to_draw(density, step):
+    with pytest.raises(BenchError):
+        bench.source_amplitude(density, step)
+
+
+def test_header_seed_takes_the_first():
+    assert bench.header_seed("* tt\n.option seed=3 \n.option seed=9\n") == 3
+    assert bench.header_seed(".options reltol=1e-4 seed=12\n") == 12
+
+
+def test_header_without_seed_fails():
+    with pytest.raises(BenchError, match="no seed"):
+        bench.header_seed("* tt\n.temp 27\n")
+
+
+def test_open_netlist_brings_out_the_inner_nets():
+    opened = bench.open_netlist(CELL)
+    first = opened.splitlines()[0]
+    assert first == ".subckt nssar_comp_open g_p g_n clk out_p out_n ready vdd vss x_p x_n o_p o_n"
+    assert opened.rstrip().endswith(".ends nssar_comp_open")
+    assert "XLP_N o_n o_p x_n vdd" in opened
+
+
+@pytest.mark.parametrize("text, message", [
+    (CELL.replace("nssar_comp", "other"), "no subcircuit"),
+    (CELL.replace(".ends", ""), "no .ends"),
+    (CELL.replace("XLP_N o_n o_p x_n", "XLP_N o_n o_p y_n"), "no net x_n"),
+    (CELL.replace("+ ready vdd vss", "+ ready vdd vss x_p"), "already a port"),
+])
+def test_open_netlist_refuses(text, message):
+    with pytest.raises(BenchError, match=message):
+        bench.open_netlist(text)
+
+
+def test_fill_refuses_an_empty_field():
+    assert bench.fill("a @X@ b", {"X": 1}) == "a 1 b"
+    with pytest.raises(BenchError, match="nothing fills"):
+        bench.fill("a @X@ @Y@", {"X": 1})
+
+
+def test_white_density_is_the_mean_in_the_band():
+    frequency = numpy.logspace(6, 10, 41)
+    density = numpy.where(frequency < 1e7, 3e-8, 1e-8)
+    assert bench.white_density(frequency, density) == pytest.approx(1e-16)
+
+
+def test_white_density_refuses_a_sloped_band():
+    frequency = numpy.logspace(6, 10, 41)
+    density = 1e-8 * (1e8 / frequency) ** 0.2
+    with pytest.raises(BenchError, match="varies"):
+        bench.white_density(frequency, density)
+
+
+def test_white_density_needs_the_band():
+    with pytest.raises(BenchError, match="fewer than three"):
+        bench.white_density(numpy.logspace(3, 7, 20), numpy.full(20, 1e-8))
+
+
+def test_expected_variance_of_an_rc_by_hand():
+    # a white density S through a first-order low pass of corner fc gives S pi fc / 2
+    frequency = numpy.logspace(0, 13, 20001)
+    corner = 1e8
+    gain = 1.0 / numpy.sqrt(1 + (frequency / corner) ** 2)
+    variance = bench.expected_variance(frequency, numpy.full(frequency.size, 1e-8), 1e-8 * gain, 1e-16, 1e-13)
+    assert variance == pytest.approx(1e-16 * math.pi * corner / 2, rel=2e-3)
+
+
+def test_sampled_variance_reads_a_uniform_grid():
+    time = numpy.arange(0, 1e-6, 1e-10)
+    value = numpy.where(numpy.arange(time.size) % 2 == 0, 1.0, -1.0)
+    assert bench.sampled_variance(time, value, 1e-10, 1e-8) == pytest.approx(1.0, rel=1e-6)
+    with pytest.raises(BenchError, match="too few"):
+        bench.sampled_variance(time[:50], value[:50], 1e-10, 1e-8)
+
+
+def test_columns_read_wrdata(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text(" 0 1 0 2\n 1 3 1 4\n 2 5 2 6\n")
+    scale, (first, second) = bench.columns(path, 2)
+    assert list(scale) == [0, 1, 2] and list(first) == [1, 3, 5] and list(second) == [2, 4, 6]
+
+
+@pytest.mark.parametrize("text, message", [
+    (" 0 1 0 2\n 1 3 1 4\n", "columns"),
+    (" 0 1\n", "columns"),
+    (" 0 1\n 1 x\n", "not numbers"),
+    (" 0 nan\n 1 2\n", "not finite"),
+])
+def test_columns_refuse_garbled_data(tmp_path, text, message):
+    path = tmp_path / "data.txt"
+    path.write_text(text)
+    with pytest.raises(BenchError, match=message):
+        bench.columns(path, 1)
+
+
+def test_columns_refuse_a_missing_file(tmp_path):
+    with pytest.raises(BenchError, match="no data"):
+        bench.columns(tmp_path / "none.txt", 1)
+
+
+def waveforms(outcomes, period=14.0, evaluate=12.0, delay=2.0, vdd=1.8, late=()):
+    """Outputs that rise 1 ns after each clock edge on the side of each outcome."""
+    time = numpy.arange(0, (len(outcomes) * period + delay + 1) * 1e-9, 5e-11)
+    out_p = numpy.zeros(time.size)
+    out_n = numpy.zeros(time.size)
+    for index, outcome in enumerate(outcomes):
+        start = (delay + index * period + (evaluate + 1 if index in late else 1.0)) * 1e-9
+        stop = (delay + index * period + evaluate) * 1e-9
+        window = (time >= start) & (time < stop)
+        (out_p if outcome else out_n)[window] = vdd
+    return time, out_p, out_n, numpy.maximum(out_p, out_n)
+
+
+def test_decisions_follow_the_outputs():
+    outcomes = [1, 0, 0, 1, 1]
+    time, out_p, out_n, ready = waveforms(outcomes)
+    decisions, undecided = bench.read_decisions(time, out_p, out_n, ready, 5, 14.0, 12.0, 2.0, 1.8)
+    assert list(decisions) == outcomes and undecided == 0
+
+
+def test_late_decision_is_undecided():
+    time, out_p, out_n, ready = waveforms([1, 0, 1], late=(1,))
+    decisions, undecided = bench.read_decisions(time, out_p, out_n, ready, 3, 14.0, 12.0, 2.0, 1.8)
+    assert undecided == 1 and list(decisions) == [1, 0, 1]
+
+
+def test_decisions_past_the_end_fail():
+    time, out_p, out_n, ready = waveforms([1, 0])
+    with pytest.raises(BenchError, match="ends at"):
+        bench.read_decisions(time, out_p, out_n, ready, 3, 14.0, 12.0, 2.0, 1.8)
+
+
+def test_load_on_g_by_hand(record):
+    # cC0 24 x 19.845 = 476.28, g lumps 2.0 + 12.6 = 14.6, plate B lumps 3.6 + 4.09 = 7.69,
+    # bC0 4 x 19.845 = 79.38 in series with 64 x 19.845 + 5.3 + 65.07 + 22.2 + 6.2 = 1368.85
+    series = 1 / (1 / 79.38 + 1 / 1368.85)
+    assert bench.load_on_g(record) == pytest.approx((476.28 + 14.6 + series + 7.69) * 1e-15, rel=1e-9)
+    assert series == pytest.approx(75.03, abs=0.01)
+
+
+def test_input_levels_cycle_through_the_set():
+    levels = bench.input_levels((0, 100, -100), 2)
+    assert levels == pytest.approx([0.0, 1e-4, -1e-4, 0.0, 1e-4, -1e-4])
+
+
+def test_input_sources_hold_each_level_for_a_period():
+    text = bench.input_sources([1e-3, -1e-3], 0.1, 14.0, 0.1)
+    assert "vinput_p input_p 0 pwl(" in text and "vinput_n input_n 0 pwl(" in text
+    assert "0.03700n 0.100500000 13.93700n 0.100500000 14.13700n 0.099500000" in text
+
+
+def kickback_found(cycles, flip=False):
+    found = {}
+    for cycle in cycles:
+        name = cycle["sign"]
+        sign = 1.0 if name in ("first", "p") else -1.0
+        found[f"before_{name}"] = str(sign * 1e-3)
+        found[f"s4_{name}"] = str(sign * (1e-3 - 5e-6))
+        for delay in bench.AFTER_RESET_NS:
+            found[f"after_{name}_{int(delay * 1000)}ps"] = str(sign * (1e-3 - 6e-6))
+        found[f"out_{name}"] = str(-sign * 1.8 if flip else sign * 1.8)
+        found[f"decision_{name}"] = "3.4e-09"
+        found[f"charge_{name}"] = "-2e-13"
+    return found
+
+
+def test_kickback_reads_both_signs():
+    cycles = bench.kickback_plan(1.8, 2.0)
+    result = bench.kickback(kickback_found(cycles), cycles, 1.8)
+    assert result["p"]["kickback_uv"] == pytest.approx(-5.0)
+    assert result["n"]["kickback_uv"] == pytest.approx(5.0)
+    assert result["p"]["decision_ns"] == pytest.approx(3.4)
+    assert result["n"]["energy_fj"] == pytest.approx(360.0)
+
+
+def test_kickback_refuses_a_wrong_decision():
+    cycles = bench.kickback_plan(1.8, 2.0)
+    with pytest.raises(BenchError, match="decision on an input"):
+        bench.kickback(kickback_found(cycles, flip=True), cycles, 1.8)
+
+
+def test_kickback_refuses_a_missing_value():
+    cycles = bench.kickback_plan(1.8, 2.0)
+    found = kickback_found(cycles)
+    del found["s4_n"]
+    with pytest.raises(BenchError, match="no value for s4_n"):
+        bench.kickback(found, cycles, 1.8)
+
+
+def test_kickback_plan_opens_s4_after_the_reset():
+    for cycle in bench.kickback_plan(1.8, 2.0):
+        assert cycle["s4"] == pytest.approx(cycle["fall"] + 2.0)
+        assert cycle["open"] < cycle["before"] < cycle["rise"] < cycle["fall"] < cycle["s4"] < cycle["next"]
+
+
+def test_prediction_must_name_the_corner(record):
+    assert bench.predicted(record, "tt") == record["comparator"]["predicted"]["tt"]["noise_uv"]
+    with pytest.raises(BenchError, match="nokit_corner"):
+        bench.predicted(record, "nokit_corner")
+
+
+def test_main_without_the_sign_off_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main() == 1
+    assert "is not set" in capsys.readouterr().err
+
+
+RC = """* held noise source into an rc
+vnoise a 0 dc 0 trrandom(2 {step} 0 {amplitude} 0)
+r1 a b {ohm}
+c1 b 0 {farad}
+.option seed=1
+.control
+set num_threads=1
+tran {step} {stop} 0 {step}
+wrdata rc.txt v(b)
+.endc
+.end
+"""
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@pytest.mark.parametrize("scale, agrees", [(1.0, True), (2.0, False), (math.sqrt(2.0), False)])
+def test_static_case_catches_a_factor_of_two(tmp_path, scale, agrees):
+    """A held source sized from a density through an RC against the same density through its gain.
+
+    A source twice too large, or one sized without the factor 2 of the one-sided density, must
+    miss the static case's limit.
+    """
+    density, step, ohm, farad = 1e-16, 1e-10, 1e3, 1e-12
+    amplitude = scale * bench.source_amplitude(density, step)
+    (tmp_path / "rc.spice").write_text(RC.format(step=step, amplitude=amplitude, ohm=ohm, farad=farad,
+                                                 stop=4e-6))
+    subprocess.run(["ngspice", "-b", "rc.spice"], cwd=tmp_path, check=True, capture_output=True, timeout=300)
+    time, (value,) = bench.columns(tmp_path / "rc.txt", 1)
+    measured = bench.sampled_variance(time, value, step, 2e-8)
+    frequency = numpy.logspace(3, 12, 9001)
+    gain = 1.0 / numpy.sqrt(1 + (2 * math.pi * frequency * ohm * farad) ** 2)
+    expected = bench.expected_variance(frequency, numpy.ones(frequency.size), gain, density, step)
+    error = 100.0 * abs(math.sqrt(measured / expected) - 1.0)
+    assert (error <= bench.STATIC_LIMIT_PCT) == agrees, error
+
+
+def test_decisions_per_second_by_hand(record):
+    # six decisions in every 250 ns
+    assert bench.decisions_per_second(record) == pytest.approx(24e6)

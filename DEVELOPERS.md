@@ -14,6 +14,8 @@
 | `signoff run signoff/nssar.toml --only drc,lvs` | the quick loop while drawing |
 | `signoff sim signoff/nssar.toml network --corner ss_cold --schematic` | one bench at one corner, before layout |
 | `build/venv/bin/python design/major_carry.py --netlist N --header H --weights LOG` | holds the weights of a weights bench log to transistor-level runs at the major-carry codes |
+| `signoff sim signoff/nssar.toml comparator --corner ss_cold` | the comparator bench at one corner, on the extracted nssar_comp |
+| `klayout -b -r layout/guard_ring.py -rd gds=build/layout/nssar_comp.gds -rd cell=nssar_comp` | the project's own check of the comparator's guard rings |
 | `.ci/run` | what CI runs, from a clean clone with an empty HOME |
 
 The sign-off command is a tool of the machine. Nothing here wraps, copies or edits it, and

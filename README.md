@@ -43,6 +43,7 @@ signoff/nssar.limits.toml, a locked copy that is never edited here.
 | nssar_ns | bC0, cC0 and the switches S1 to S4 of both sides, g shielded, with units of 3 um, b = 12 and c = 56 | drawn; its own DRC check, LVS and extraction pass |
 | nssar_dac | both binary DACs of 64 units a side in one common-centroid array of 3 um units, in a ring of dummy units | drawn; its own DRC check, LVS and extraction pass |
 | nssar_core | nssar_dac joined to nssar_ns, the capacitor core | drawn; its own DRC check, LVS and extraction pass, and the network and weights benches run on it |
+| nssar_comp | the comparator, a StrongARM latch with a PMOS input pair, in an n-well ring and a substrate ring | drawn; its own DRC check, the guard ring check, LVS and extraction pass, and the comparator bench runs on it |
 
 The sizing record design/sizing.json holds every value that the generators read. Its
 sources are given in design/sizing.rst. Its unit, b, c and parasitic estimates are those
@@ -64,7 +65,7 @@ and runs Magic again after a crash (layout/README.md).
 | bazshapesizer/ | the Python package, with the parasitic model that `size` reads |
 | signoff/ | the sign-off configuration, the specification, the open items and the CI budget |
 | design/ | the sizing record, its sources, and the device and wiring studies |
-| doc/ | the design review table |
+| doc/ | the design review table and the comparator's page |
 | tests/ | unit tests, their inputs in tests/cases and the planted faults in tests/faults |
 
 ## Network bench
@@ -137,19 +138,43 @@ samples at tt read different weights, for example bit5_p of 31.983 and 31.985 un
 sets the major-carry codes of each bit, 0111..1 against 1000..0, on the extracted core and
 holds each carry step of the top plate to the weights within a quarter of a unit.
 
+## Comparator bench
+
+The bench runs on the extracted nssar_comp at each corner. It sizes two random sources at
+the inputs from the noise density that .noise finds at a static bias of the comparator,
+checks that sizing in a static case at tt, finds the noiseless trip point, and fits the
+probability of a decision against nine inputs about it with a normal distribution
+function. It also measures the step that a decision leaves on g when S4 opens, the
+decision time on 1 mV and the energy of a decision. doc/nssar_comp.rst describes the cell,
+the bench and the noise model of `size`.
+
+| figure | row |
+|---|---|
+| noise_uv | comparator_noise |
+| noise_error_pct | comparator_noise_agreement |
+| kickback_uv | comparator_kickback, the project's own |
+| decision_ns | comparator_decision, the project's own |
+
+In `signoff run signoff/nssar.toml` on the commit that added the cell, the noise reads 112.5
+to 205.6 uV over the five corners, at most 7.3 % from the prediction, the step on g at most
+7.1 uV and the decision at ss_cold 6.51 ns. The bench `guard_ring` runs the project's own
+check of the comparator's guard rings (layout/README.md), which the row guard_ring holds at
+no break.
+
 ## Command line
 
 | command | does |
 |---|---|
-| `bazshapesizer size SPEC --out DIR` | chooses the unit capacitor, b and c for a specification with the behavioural loop |
+| `bazshapesizer size SPEC --out DIR` | chooses the unit capacitor, b and c for a specification with the behavioural loop, and sizes the comparator |
 | `bazshapesizer ntf --bits N --b B --c C` | NTF zero, attenuation and comparator resolution from the charge equations and from an ideal-switch deck, with the stability check |
 | `bazshapesizer record RECORD --out FILE` | writes a sizing record as Tcl variables for the layout scripts |
 
 ### size
 
 `size` reads a converter specification, checks it, and chooses the unit capacitor, b and c
-with the behavioural loop of the converter. It writes nothing until the search has ended.
-The switches, the comparator and the sampler are not sized by `size` yet.
+with the behavioural loop of the converter. It then sizes the comparator with a noise model
+of its own, as doc/nssar_comp.rst describes. It writes nothing until both have ended. The
+switches and the sampler are not sized by `size` yet.
 
     bazshapesizer size specs/audio_band_4ms.yaml --out build/nssar
 
@@ -224,11 +249,11 @@ meets the figures there runs all 30, since the worst of 30 is never above the fi
 first candidate to meet the figures on all seeds is chosen.
 
 The parasitic model holds each node's capacitance in fF, not in units of C0. Its device
-parts are bazshapesizer/devices.yaml, with an estimate of the comparator input on g. Its
-wiring parts are bazshapesizer/wiring.yaml, which `make g-wiring` fits to extractions of
-nssar_ns drawn at 28 sizes. The wiring on g has a fixed part and a part that grows with the
-cC0 block, whose straps stay on g when cC0 is unplugged. The unit capacitance of each width
-is measured in ngspice at tt.
+parts are bazshapesizer/devices.yaml, with the input capacitance of the extracted
+comparator on g. Its wiring parts are bazshapesizer/wiring.yaml, which `make g-wiring` fits
+to extractions of nssar_ns drawn at 28 sizes. The wiring on g has a fixed part and a part
+that grows with the cC0 block, whose straps stay on g when cC0 is unplugged. The unit
+capacitance of each width is measured in ngspice at tt.
 
 `size` also reports the c_p headroom: it adds capacitance to g in steps of an eighth of
 c_p and gives the largest addition at which every seed still meets both rows without the
@@ -236,8 +261,8 @@ margin.
 
 | file | contents |
 |---|---|
-| sizing.json | spec name, bits, unit, b, c, the parasitic estimates with the model and its sources, the timing, and the list of sections not sized yet |
-| size_report.txt | conditions, search, chosen sizing, its figures and c_p headroom, and the candidates that ran on all seeds |
+| sizing.json | spec name, bits, unit, b, c, the parasitic estimates with the model and its sources, the timing, the comparator's devices and predicted figures at the five corners, and the list of sections not sized yet |
+| size_report.txt | conditions, search, chosen sizing, its figures and c_p headroom, the comparator's search and predictions, and the candidates that ran on all seeds |
 | candidates.csv | every candidate that ran, with its seeds and figures |
 | spectrum.png | output spectra of the chosen sizing on the first seed, plugged and unplugged, at both tones |
 
@@ -248,17 +273,20 @@ margin.
 | 2 | the specification or an argument is refused |
 
 On the reference specification it chooses 3 um units of 19.845 fF, b = 4 and c = 24,
-1.826 pF a side, with c_p of 27.1 fF (1.37 units). Its worst of 30 seeds reads an SNDR of
+1.826 pF a side, with c_p of 27.3 fF (1.38 units). Its worst of 30 seeds reads an SNDR of
 59.69 dB and a shaping gain of 11.06 dB, and the gain at 20 kHz reads 7.93 dB. Every seed
-still meets both rows with c_p grown by 10.2 fF. With the level drawn within 1.5 % on each
-seed the worst gain reads 8.25 dB, below the row, because the unplugged array's in-band
-noise swings with the level (design review, case R14). The plan's start point, 4 um units
-with b = 16 and c = 96, holds 6.06 pF a side. These figures are from
+still meets both rows with c_p grown by 10.3 fF. With the level drawn within 1.5 % on each
+seed the worst gain reads 8.28 dB, below the row, because the unplugged array's in-band
+noise swings with the level (design review, case R14). The comparator gets an integration
+capacitor of 2.5 by 2 um and a tail of 1 by 0.5 um, and the model predicts 114.2 to 192.2 uV
+over the five corners. The plan's start point, 4 um units with b = 16 and c = 96, holds
+6.06 pF a side. These figures are from
 `bazshapesizer size specs/audio_band_4ms.yaml --out build/nssar` on the commit that added
-nssar_dac and nssar_core, whose parasitic model holds the drawn core's top-plate wiring
-of 63.7 fF a side. Before the DAC was drawn the search chose b = 8 and c = 48. The choice
-moves between candidates whose figures lie within a few tenths of a dB of the margin, so a
-change of 1 % in one parasitic can move it (R14).
+nssar_comp, whose parasitic model holds the drawn core's top-plate wiring of 63.7 fF a side
+and the extracted comparator's input of 12.74 fF. Before the DAC was drawn the search chose
+b = 8 and c = 48. The choice moves between candidates whose figures lie within a few tenths
+of a dB of the margin, so a change of 1 % in one parasitic can move it (R14). A run of the
+search with the comparator's input at 9.7 fF, its value in the schematic, chose c = 16.
 
 `make size-benchmark` times `size` on the reference specification, best of three, and one
 loop run of 30 seeds on 8192 points with its FFT, best of five, both on one core with one

@@ -1,8 +1,8 @@
 # Layouts
 
-Three cells are drawn. nssar_ns holds the noise-shaping network, nssar_dac holds both binary DACs, and nssar_core joins the two into the capacitor core of the converter.
+Four cells are drawn. nssar_ns holds the noise-shaping network, nssar_dac holds both binary DACs, nssar_core joins the two into the capacitor core of the converter, and nssar_comp is the comparator.
 
-`make layout` runs `nssar_ns.tcl` in Magic, then `nssar_core.tcl`, which draws nssar_dac and joins it to nssar_ns as drawn. The scripts read the sizes and the DAC placement from `build/layout/sizing.tcl`, which `bazshapesizer record` writes from the sizing record. They draw every device with the kit's generators and write each cell's GDS to `build/layout` with the `.mag` files beside it. A script exits with status 1 when a size cannot be drawn. `check.sh` then runs `check.tcl` in Magic on each cell, which checks the flattened cell against Magic's full DRC rules, and removes the GDS when Magic finds an error.
+`make layout` runs `nssar_ns.tcl` in Magic, then `nssar_core.tcl`, which draws nssar_dac and joins it to nssar_ns as drawn, and `nssar_comp.tcl`. The scripts read the sizes and the DAC placement from `build/layout/sizing.tcl`, which `bazshapesizer record` writes from the sizing record. They draw every device with the kit's generators and write each cell's GDS to `build/layout` with the `.mag` files beside it. A script exits with status 1 when a size cannot be drawn. `check.sh` then runs `check.tcl` in Magic on each cell, which checks the flattened cell against Magic's full DRC rules, and removes the GDS when Magic finds an error.
 
 Magic 8.3.629 segfaults now and then in its DRC of arrays of 3 um MIM units, in the check of rule capm.11. `check.sh` therefore runs Magic again after a crash, three times at most. Only a run that finishes decides, and a crash on every attempt fails the check with status 2.
 
@@ -11,6 +11,8 @@ Magic 8.3.629 segfaults now and then in its DRC of arrays of 3 um MIM units, in 
 | `nssar_ns.tcl` | floorplan, routing, shield and ports of nssar_ns |
 | `nssar_dac.tcl` | the DAC units, the common-centroid array and its routing |
 | `nssar_core.tcl` | nssar_dac joined to nssar_ns, with the clock, vdd and vss routes |
+| `nssar_comp.tcl` | the comparator, its cross-quad input pair and its guard rings |
+| `guard_ring.py` | the project's own check of the comparator's guard rings, in KLayout |
 | `check.tcl`, `check.sh` | the DRC check of a flattened cell, run again when Magic crashes |
 | `capacitors.tcl` | the MIM unit and the column-pair arrays |
 | `draw.tcl` | drawing in um, mirroring, contacts and the transistor cells |
@@ -95,12 +97,105 @@ nssar_dac sits above nssar_ns, centred on it, with its top plate ports directly 
 | `vdd` | met2 | the route up the left side |
 | `vss` | met4 | the route down the left side |
 
+## nssar_comp
+
+The cell is the comparator, a StrongARM latch with a PMOS input pair. It evaluates while `clk` is high. An inverter in the cell drives the tail device and the four reset devices, which pull `x_p`, `x_n`, `o_p` and `o_n` to vss while `clk` is low, so that both outputs sit low. `out_p` rises when `g_p` is above `g_n`, `out_n` in the opposite case, and `ready` rises with either output. `nssar_comp.tcl` reads every size from the `comparator_` variables of `sizing.tcl` and draws each transistor with the kit's generators, without their own guard rings.
+
+### Floorplan
+
+The p side lies on the right and the n side on the left. One piece of code draws the p side, and the same code mirrored about the centre line draws the n side. The tail device and the clock inverter are each drawn as two halves of half the record's width, one on each side, and the two halves stand in parallel. The two sides differ only where g and x cross in the input pair, where the latch nodes cross in the channel, and in the ready gate, whose NMOS stand in series.
+
+The PMOS stand in one n-well that fills the lower part of the cell, and the NMOS stand in one row at the top. The input pair lies at the bottom of the well as a cross quad, with an integration capacitor on each side of its upper row. A vdd rail in met1 crosses the well above them. The other PMOS stand in a row above the rail with their gate contacts at the top, and the NMOS row has its gate contacts at the bottom, so that the two rows face each other across a channel. The reset devices alone have their gate contacts at the top.
+
+On each side the devices stand in columns, from the centre line outward the latch, the reset device of x, the reset device of the latch node, the first buffer, the clock inverter half, the output inverter and the ready gate. The two latch halves stand twice the usual spacing apart, which eases the coupling between the two sides' nodes. A PMOS and the NMOS that shares its gate stand in one column, and their gate and drains run straight through the channel in met1. The reset devices have no PMOS in their columns. The tail half stands in the PMOS row between the riser of x and the first buffer.
+
+Every strip that is routed from one end only keeps met1 at that end and li elsewhere, which cuts the coupling between neighbouring strips. A strip routed from both ends keeps met1 over its whole length.
+
+### Channel
+
+The channel holds the two guard rings side by side in li and two tracks, each over the middle of a ring. It is symmetric about its middle, since each ring stands as far from the gate contacts of its own row. The p side owns the lower track and the n side the upper one.
+
+Each latch node joins its drain, its reset drain and its buffer gate in met1 on the lower track, where no other line crosses the channel. It crosses to the other side's latch gate in met2 on its own track, with one via at each end, so that the two nodes see the same lines and the same number of vias. Both reset drains reach down to the lower track. The a node runs in met2 on the other track from the buffer drain to the gates of the output inverter and the ready gate. The risers of the outputs, of ready and of clk leave the channel from the side's own track.
+
+Four met2 tracks cross the cell above the NMOS row, from the bottom `mid`, `clk_b`, `ready` and `clk`. The mid track runs lowest, where it screens the latch nodes from clk_b. The gates of the reset devices, the drains of the clock inverter halves and met3 drops to the gates of the tail halves meet the clk_b track, and met3 drops from the clk track reach the gate lines of the clock inverter halves.
+
+### Input pair
+
+Each side is drawn as two halves of half its fingers each. The lower row holds p on the left and n on the right, and the upper row holds n on the left and p on the right, so that both sides have their centroid at the centre of the quad. A dummy poly line stands at each end of the rows, spans both rows and is tied to the n-tap ring through a poly contact. In each half, counted from its left end, the first strip and every second one after it carry the tail, and the others carry x. In the lower row the tail strips keep met1 at the bottom and the x strips at the top, and in the upper row the other way round, each under its own bus.
+
+The tail strips of each row join in a met2 bus, and the two buses join in met3 over both dummies. Each tail half drops from its drain in met3 onto the upper bus.
+
+The x strips of each half join in their own met2 bus. Each lower half reaches a met3 riser beside the centre line on the far side, which rises to the upper half of its side. `x_p` reaches its riser on a track half a step above the lower buses and `x_n` on one half a step below, both through a stub of the same length, so that the two differ only in the height of that track. The capacitors' gate contacts lie on the upper buses, and their sources and drains meet the side of the n-tap ring in met1. On each side the latch source joins in met2 above the rail a met3 riser, which runs from the upper x bus to the drain of the reset device of x.
+
+The lower row has gate contacts at both ends. Its lower contacts join in a met1 bar that reaches the `g` port, and the poly of its fingers carries `g` to the contacts in the channel between the rows. There the upper row's gate contacts face the lower row's, `g_p` crosses to the upper right half in met1, and `g_n` steps over it in met2 to the upper left half.
+
+### Guard rings
+
+One ring of n-tap, contacted in li along its four sides, closes the n-well around every PMOS. Its left and right sides carry met1 and meet the vdd rail. One ring of p-tap, contacted likewise, surrounds the NMOS row outside the well. Its left, right and top sides carry met1, and the NMOS sources end on the top side. The two rings pass through the channel side by side in li, and every link and track crosses them in metal.
+
+### Ports
+
+| port | layer | place |
+| --- | --- | --- |
+| `g_p`, `g_n` | met2 | bottom edge, below the middle of each lower half of the input pair |
+| `clk` | met3 | top edge, on the centre line |
+| `ready` | met3 | top edge, above the ready gate of the p side |
+| `out_p`, `out_n` | met3 | top edge, above the left and the right output inverter |
+| `vdd` | met1 | left side of the n-tap ring |
+| `vss` | met1 | left side of the p-tap ring |
+
+### Extraction
+
+`signoff extract signoff/nssar.toml nssar_comp` writes the extracted netlist to `build/extracted/nssar_comp.spice`. The wiring capacitance of a net is the sum of every capacitor in that netlist that touches it. For the reference sizing, on the commit that added the cell, the cell is 15.66 um wide and 13.96 um high, and the wiring is as below.
+
+| net | p (fF) | n (fF) | between p and n (fF) |
+| --- | --- | --- | --- |
+| `g` | 3.57 | 3.72 | 0.63 |
+| `x` | 5.96 | 5.92 | 0.82 |
+| `o` | 3.12 | 3.11 | 0.69 |
+
+The systematic offset is the comparator bench's `trip_uv`, the input at which the decision flips with the noise left out, found in steps of 50 uV. In `signoff run signoff/nssar.toml` on the commit that added the cell it reads as below.
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| trip (uV) | 75 | 25 | 125 | 75 | 125 |
+
+## Guard ring check
+
+`guard_ring.py` is the project's own check of the comparator's guard rings, in KLayout. It reads a cell from a GDS file, flattens it, and judges two rings.
+
+- The n-well ring. Every PMOS lies in one n-well region. A closed loop of n-tap (tap 65/44 under nsdm 93/44) in that n-well (64/20) has every PMOS inside its hole.
+- The substrate ring. No NMOS lies in the n-well. A closed loop of p-tap (tap 65/44 under psdm 94/20) outside the n-well has every NMOS inside its hole.
+
+A transistor is poly (66/20) over diff (65/20), a PMOS under psdm and an NMOS under nsdm. Each ring's tap loop must also lie under a closed loop of li (67/20) that carries licon (66/44) contacts on each of its four sides. A side is the strip of the loop between the bounding box of the loop and that of its hole, so a contact in a corner counts for no side. The n-well ring must be connected to the net labelled `vdd`, and the substrate ring to the net labelled `vss`. A ring whose net carries the other supply's label as well is broken too.
+
+A gap of one database unit opens a loop. So do two pieces of tap that meet only at a corner. Where several loops surround all the devices, as with a double ring, one good loop is enough.
+
+### Connectivity
+
+The nets come from KLayout's netlist extraction (`LayoutToNetlist`) on the flattened cell. Licon joins n-tap, p-tap, the source and drain of each implant (diff less poly) and poly to li. Then mcon (67/44) joins li to met1 (68/20), via (68/44) joins met2 (69/20), and so on through via2, met3, via3, met4 and via4 to met5 (72/20). Each conductor is taken one database unit inside its drawn edges, and each via as drawn. So a via joins a layer only where the two overlap, and two shapes of one layer that meet only at a corner stay apart. The n-well and the substrate join nothing, so a ring tied only through the well is not tied.
+
+The labels are the texts of the cell itself, not of its subcells, on datatype 5 or 16 of li and met1 to met5. For a port, Magic's sky130A style writes the text on datatype 5 (for example met1 68/5) and a pin box on 16. KLayout and OpenROAD write the text on 16.
+
+### Running
+
+    klayout -b -r layout/guard_ring.py -rd gds=build/layout/nssar_comp.gds -rd cell=nssar_comp
+
+The check prints one line for each ring, `nwell_ring:` or `substrate_ring:`, then `pass` or `broken` and the reason. The last line is `guard_ring_breaks = K`, the number of the two rings that are missing or broken. It then exits with status 0, whatever K is.
+
+It exits with status 2 and prints only `guard_ring: cannot decide:` and the reason when the file is missing, is not GDS or is cut short. It does the same when the cell is absent or uses cells that the file does not define, when the cell holds no PMOS or no NMOS, or a transistor under neither implant, when the `vdd` or `vss` label is missing or lies on no metal, and on any exception. It prints no verdict before it has read the whole layout and judged both rings. It needs no environment variable and no KLayout configuration.
+
+`benches/guard_ring.py` is the sign-off's bench `guard_ring`. It runs the check on `build/layout/nssar_comp.gds` and prints `breaks = K`, which the spec row `guard_ring` holds at 0. It fails when KLayout is missing, the check cannot decide, or the check's report is incomplete or holds a line it cannot read. Under signoff it also fails unless `$SIGNOFF_NETLIST` holds the subcircuit `nssar_comp`. `tests/test_guard_ring.py` draws its cases at run time with `tests/cases/guard_ring_cases.py`.
+
+The sides of a loop are four bounding-box strips, so a ring of more than four sides, such as one with a notch, is judged on those strips alone. The test of that case is marked as an expected failure.
+
 ## Sizes
 
-For the reference sizing, `signoff run signoff/nssar.toml` on the commit that added nssar_dac and nssar_core gives these bounding boxes.
+For the reference sizing, `signoff run signoff/nssar.toml` gives these bounding boxes, on the commit that added nssar_dac and nssar_core for the first three and on the commit that added nssar_comp for the last.
 
 | cell | width (um) | height (um) | area (um2) |
 | --- | --- | --- | --- |
 | nssar_ns | 86.2 | 29.7 | 2558 |
 | nssar_dac | 87.6 | 65.3 | 5721 |
 | nssar_core | 90.1 | 102.6 | 9243 |
+| nssar_comp | 15.7 | 14.0 | 219 |
