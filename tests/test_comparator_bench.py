@@ -246,7 +246,6 @@ wrdata rc.txt v(b)
 """
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 @pytest.mark.parametrize("scale, agrees", [(1.0, True), (2.0, False), (math.sqrt(2.0), False)])
 def test_static_case_catches_a_factor_of_two(tmp_path, scale, agrees):
     """A held source sized from a density through an RC against the same density through its gain.
@@ -254,6 +253,7 @@ def test_static_case_catches_a_factor_of_two(tmp_path, scale, agrees):
     A source twice too large, or one sized without the factor 2 of the one-sided density, must
     miss the static case's limit.
     """
+    assert shutil.which("ngspice"), "ngspice is not on the path, so the static case cannot be checked"
     density, step, ohm, farad = 1e-16, 1e-10, 1e3, 1e-12
     amplitude = scale * bench.source_amplitude(density, step)
     (tmp_path / "rc.spice").write_text(RC.format(step=step, amplitude=amplitude, ohm=ohm, farad=farad,

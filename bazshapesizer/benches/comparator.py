@@ -7,7 +7,7 @@ import numpy
 
 from .. import probit
 from .. import record as records
-from .ngspice import BenchError, environment, number, simulate, values
+from .ngspice import BenchError, environment, fixed, number, read, simulate, values
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATES = {name: ROOT / "benches" / f"comparator_{name}.spice" for name in ("noise", "static", "decisions",
@@ -290,27 +290,22 @@ def kickback_measures(cycles, vdd):
     return "\n".join(lines)
 
 
-def _read(found, name):
-    if name not in found:
-        raise BenchError(f"no value for {name}")
-    return number(name, found[name])
-
 
 def kickback(found, cycles, vdd):
     """The differential step left on g when S4 opens, the decision time and the energy, for each sign."""
     result = {}
     for cycle in cycles[1:]:
         name = cycle["sign"]
-        output = _read(found, f"out_{name}")
+        output = read(found, f"out_{name}")
         if (output > 0) != (name == "p"):
             raise BenchError(f"the decision on an input of sign {name} reads {output:.3f} V on out_p - out_n")
-        before = _read(found, f"before_{name}")
+        before = read(found, f"before_{name}")
         result[name] = {
-            "kickback_uv": 1e6 * (_read(found, f"s4_{name}") - before),
-            "after_uv": [1e6 * (_read(found, f"after_{name}_{int(delay * 1000)}ps") - before)
+            "kickback_uv": 1e6 * (read(found, f"s4_{name}") - before),
+            "after_uv": [1e6 * (read(found, f"after_{name}_{int(delay * 1000)}ps") - before)
                          for delay in AFTER_RESET_NS],
-            "decision_ns": 1e9 * _read(found, f"decision_{name}"),
-            "energy_fj": -1e15 * vdd * _read(found, f"charge_{name}"),
+            "decision_ns": 1e9 * read(found, f"decision_{name}"),
+            "energy_fj": -1e15 * vdd * read(found, f"charge_{name}"),
         }
     return result
 
@@ -326,8 +321,8 @@ def run_noise(header, netlist, opened, vdd, folder):
     log = simulate(path)
     found = values(log)
     frequency, (inoise, onoise) = columns(data, 2)
-    return {"frequency": frequency, "inoise": inoise, "onoise": onoise, "input_ff": _read(found, "input_ff"),
-            "hold_current": _read(found, "hold_current"), "x_level": _read(found, "x_level")}
+    return {"frequency": frequency, "inoise": inoise, "onoise": onoise, "input_ff": read(found, "input_ff"),
+            "hold_current": read(found, "hold_current"), "x_level": read(found, "x_level")}
 
 
 def run_static(header, opened, vdd, folder, amplitude):
@@ -428,10 +423,6 @@ def decisions_per_second(record):
     return record["bits"] * 1e9 / record["timing_ns"]["period"]
 
 
-def _fixed(value, digits):
-    # adding zero turns a rounded -0.0 into 0.0, so no figure reads as a negative zero
-    return f"{round(value, digits) + 0.0:.{digits}f}"
-
 
 def measure(record, header, netlist, vdd, folder, corner, static=True):
     """Every figure of the bench at one corner, as printed lines."""
@@ -449,11 +440,11 @@ def measure(record, header, netlist, vdd, folder, corner, static=True):
     density = white_density(noise["frequency"], noise["inoise"])
     step = NOISE_STEP_NS * 1e-9
     amplitude = source_amplitude(density / 2, step)
-    lines = [f"supply_v = {_fixed(vdd, 4)}", f"noise_seed = {seed}", f"density_nv = {_fixed(1e9 * math.sqrt(density), 4)}",
-             f"source_uv = {_fixed(1e6 * amplitude, 3)}",
-             f"static_current_ua = {_fixed(1e6 * noise['hold_current'], 3)}",
-             f"static_x_v = {_fixed(noise['x_level'], 4)}", f"input_ff = {_fixed(noise['input_ff'], 3)}",
-             f"input_units = {_fixed(noise['input_ff'] / record['unit']['c_ff'], 4)}"]
+    lines = [f"supply_v = {fixed(vdd, 4)}", f"noise_seed = {seed}", f"density_nv = {fixed(1e9 * math.sqrt(density), 4)}",
+             f"source_uv = {fixed(1e6 * amplitude, 3)}",
+             f"static_current_ua = {fixed(1e6 * noise['hold_current'], 3)}",
+             f"static_x_v = {fixed(noise['x_level'], 4)}", f"input_ff = {fixed(noise['input_ff'], 3)}",
+             f"input_units = {fixed(noise['input_ff'] / record['unit']['c_ff'], 4)}"]
 
     if static:
         expected = expected_variance(noise["frequency"], noise["inoise"], noise["onoise"], density, step)
@@ -463,9 +454,9 @@ def measure(record, header, netlist, vdd, folder, corner, static=True):
             raise BenchError(f"the static case reads {1e6 * math.sqrt(measured):.2f} uV in the transient against "
                              f"{1e6 * math.sqrt(expected):.2f} uV from .noise, {error:+.1f} %, beyond "
                              f"{STATIC_LIMIT_PCT:g} %")
-        lines += [f"static_noise_uv = {_fixed(1e6 * math.sqrt(expected), 3)}",
-                  f"static_transient_uv = {_fixed(1e6 * math.sqrt(measured), 3)}",
-                  f"static_error_pct = {_fixed(abs(error), 3)}", f"static_error_signed_pct = {_fixed(error, 3)}"]
+        lines += [f"static_noise_uv = {fixed(1e6 * math.sqrt(expected), 3)}",
+                  f"static_transient_uv = {fixed(1e6 * math.sqrt(measured), 3)}",
+                  f"static_error_pct = {fixed(abs(error), 3)}", f"static_error_signed_pct = {fixed(error, 3)}"]
 
     trip = find_trip(header, netlist, vdd, folder)
     levels = [trip + level for level in input_levels()]
@@ -475,24 +466,24 @@ def measure(record, header, netlist, vdd, folder, corner, static=True):
     fitted = probit.fit(*probit.tally(levels, decisions))
     noise_uv = 1e6 * fitted["sigma"]
     prediction = predicted(record, corner)
-    lines += [f"noise_uv = {_fixed(noise_uv, 2)}", f"noise_fit_error_uv = {_fixed(1e6 * fitted['sigma_error'], 2)}",
-              f"offset_uv = {_fixed(1e6 * fitted['offset'], 2)}", f"trip_uv = {_fixed(1e6 * trip, 2)}",
+    lines += [f"noise_uv = {fixed(noise_uv, 2)}", f"noise_fit_error_uv = {fixed(1e6 * fitted['sigma_error'], 2)}",
+              f"offset_uv = {fixed(1e6 * fitted['offset'], 2)}", f"trip_uv = {fixed(1e6 * trip, 2)}",
               f"decisions = {fitted['decisions']}",
-              f"undecided = {undecided}", f"noise_predicted_uv = {_fixed(prediction, 2)}",
-              f"noise_error_pct = {_fixed(100.0 * abs(noise_uv - prediction) / prediction, 2)}"]
+              f"undecided = {undecided}", f"noise_predicted_uv = {fixed(prediction, 2)}",
+              f"noise_error_pct = {fixed(100.0 * abs(noise_uv - prediction) / prediction, 2)}"]
 
     steps = run_kickback(record, header, netlist, vdd, folder, trip)
     for sign in SIGNS:
-        lines += [f"kickback_uv_{sign} = {_fixed(steps[sign]['kickback_uv'], 2)}",
-                  f"decision_ns_{sign} = {_fixed(steps[sign]['decision_ns'], 4)}",
-                  f"energy_fj_{sign} = {_fixed(steps[sign]['energy_fj'], 2)}"]
+        lines += [f"kickback_uv_{sign} = {fixed(steps[sign]['kickback_uv'], 2)}",
+                  f"decision_ns_{sign} = {fixed(steps[sign]['decision_ns'], 4)}",
+                  f"energy_fj_{sign} = {fixed(steps[sign]['energy_fj'], 2)}"]
         for delay, step_uv in zip(AFTER_RESET_NS, steps[sign]["after_uv"]):
-            lines.append(f"kickback_uv_{sign}_{int(delay * 1000)}ps = {_fixed(step_uv, 2)}")
+            lines.append(f"kickback_uv_{sign}_{int(delay * 1000)}ps = {fixed(step_uv, 2)}")
     energy = max(steps[sign]["energy_fj"] for sign in SIGNS)
-    lines += [f"kickback_uv = {_fixed(max(abs(steps[sign]['kickback_uv']) for sign in SIGNS), 2)}",
-              f"decision_ns = {_fixed(max(steps[sign]['decision_ns'] for sign in SIGNS), 4)}",
-              f"energy_fj = {_fixed(energy, 2)}",
-              f"power_uw = {_fixed(energy * 1e-15 * decisions_per_second(record) * 1e6, 3)}"]
+    lines += [f"kickback_uv = {fixed(max(abs(steps[sign]['kickback_uv']) for sign in SIGNS), 2)}",
+              f"decision_ns = {fixed(max(steps[sign]['decision_ns'] for sign in SIGNS), 4)}",
+              f"energy_fj = {fixed(energy, 2)}",
+              f"power_uw = {fixed(energy * 1e-15 * decisions_per_second(record) * 1e6, 3)}"]
     return lines
 
 

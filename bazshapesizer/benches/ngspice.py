@@ -54,3 +54,15 @@ def environment(name):
     if not value:
         raise BenchError(f"{name} is not set")
     return value
+
+
+def read(found, name):
+    """A value of a log's "name = value" lines as a number, which must be there."""
+    if name not in found:
+        raise BenchError(f"no value for {name}")
+    return number(name, found[name])
+
+
+def fixed(value, digits):
+    # adding zero turns a rounded -0.0 into 0.0, so no figure reads as a negative zero
+    return f"{round(value, digits) + 0.0:.{digits}f}"

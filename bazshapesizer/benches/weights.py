@@ -4,7 +4,7 @@ from pathlib import Path
 from .. import fit, linearity, loop, network
 from .. import record as records
 from .network import bit_names, conversion
-from .ngspice import BenchError, environment, number, simulate, values
+from .ngspice import BenchError, environment, fixed, number, read, simulate, values
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "weights.spice"
@@ -200,18 +200,13 @@ def deck(template, record, header, netlist, vdd, plan):
     return text
 
 
-def _read(found, name):
-    if name not in found:
-        raise BenchError(f"no value for {name}")
-    return number(name, found[name])
-
 
 def measure(text, plan):
     """The level of every node at the base and after each hold, and the fit columns, in V."""
     found = values(text)
-    levels = {node: {side: [_read(found, f"{node}_{side}_at_{index}") for index in range(len(plan["holds"]) + 1)]
+    levels = {node: {side: [read(found, f"{node}_{side}_at_{index}") for index in range(len(plan["holds"]) + 1)]
                      for side in SIDES} for node in NODES}
-    columns = {side: {column: [_read(found, f"{column}_{side}_{index}") for index in range(len(plan["times"]))]
+    columns = {side: {column: [read(found, f"{column}_{side}_{index}") for index in range(len(plan["times"]))]
                       for column in ("x", "residue", "after")} for side in SIDES}
     return {"levels": levels, "columns": columns}
 
@@ -298,39 +293,35 @@ def network_fits(measured):
             for side, columns in measured["columns"].items()}
 
 
-def _fixed(value, digits):
-    # adding zero turns a rounded -0.0 into 0.0, so no figure reads as a negative zero
-    return f"{round(value, digits) + 0.0:.{digits}f}"
-
 
 def figures(result, fits, measured, bits, vdd):
-    lines = [f"supply_v = {_fixed(vdd, 4)}"]
+    lines = [f"supply_v = {fixed(vdd, 4)}"]
     for side in SIDES:
-        lines.append(f"base_top_v_{side} = {_fixed(measured['levels']['top'][side][0], 5)}")
+        lines.append(f"base_top_v_{side} = {fixed(measured['levels']['top'][side][0], 5)}")
     worst = 0.0
     for side in SIDES:
         for index, position in enumerate(reversed(range(bits))):
             name = f"bit{position}_{side}"
             error = result["errors_pct"][side][index]
             worst = max(worst, abs(error))
-            lines.append(f"weight_{name} = {_fixed(result['weights'][side][index], 5)}")
-            lines.append(f"weight_error_pct_{name} = {_fixed(error, 4)}")
-            lines.append(f"step_g_mv_{name} = {_fixed(1e3 * result['steps']['g'][side][index], 4)}")
-            lines.append(f"step_top_mv_{name} = {_fixed(1e3 * result['steps']['top'][side][index], 4)}")
-    lines.append(f"weight_error_pct = {_fixed(worst, 4)}")
-    lines.append(f"unit_step_g_mv = {_fixed(1e3 * result['unit_g'], 5)}")
+            lines.append(f"weight_{name} = {fixed(result['weights'][side][index], 5)}")
+            lines.append(f"weight_error_pct_{name} = {fixed(error, 4)}")
+            lines.append(f"step_g_mv_{name} = {fixed(1e3 * result['steps']['g'][side][index], 4)}")
+            lines.append(f"step_top_mv_{name} = {fixed(1e3 * result['steps']['top'][side][index], 4)}")
+    lines.append(f"weight_error_pct = {fixed(worst, 4)}")
+    lines.append(f"unit_step_g_mv = {fixed(1e3 * result['unit_g'], 5)}")
     for side in SIDES:
-        lines.append(f"unit_step_top_mv_{side} = {_fixed(1e3 * result['unit_top'][side], 5)}")
-    lines.append(f"crosstalk_pct = {_fixed(100 * result['crosstalk'], 4)}")
-    lines.append(f"step_against_carry_pct = {_fixed(result['step_against_carry_pct'], 4)}")
+        lines.append(f"unit_step_top_mv_{side} = {fixed(1e3 * result['unit_top'][side], 5)}")
+    lines.append(f"crosstalk_pct = {fixed(100 * result['crosstalk'], 4)}")
+    lines.append(f"step_against_carry_pct = {fixed(result['step_against_carry_pct'], 4)}")
     for side in SIDES:
-        lines.append(f"zero_{side} = {_fixed(fits[side]['zero'], 6)}")
-        lines.append(f"attenuation_{side} = {_fixed(fits[side]['attenuation'], 6)}")
-        lines.append(f"residual_uv_{side} = {_fixed(1e6 * fits[side]['residual'], 3)}")
+        lines.append(f"zero_{side} = {fixed(fits[side]['zero'], 6)}")
+        lines.append(f"attenuation_{side} = {fixed(fits[side]['attenuation'], 6)}")
+        lines.append(f"residual_uv_{side} = {fixed(1e6 * fits[side]['residual'], 3)}")
     shape = result["linearity"]
-    lines += [f"dnl_lsb = {_fixed(abs(shape['dnl_worst']), 5)}", f"dnl_worst_lsb = {_fixed(shape['dnl_worst'], 5)}",
-              f"dnl_code = {shape['dnl_code']}", f"inl_lsb = {_fixed(abs(shape['inl_worst']), 5)}",
-              f"inl_worst_lsb = {_fixed(shape['inl_worst'], 5)}", f"inl_code = {shape['inl_code']}"]
+    lines += [f"dnl_lsb = {fixed(abs(shape['dnl_worst']), 5)}", f"dnl_worst_lsb = {fixed(shape['dnl_worst'], 5)}",
+              f"dnl_code = {shape['dnl_code']}", f"inl_lsb = {fixed(abs(shape['inl_worst']), 5)}",
+              f"inl_worst_lsb = {fixed(shape['inl_worst'], 5)}", f"inl_code = {shape['inl_code']}"]
     return lines
 
 
