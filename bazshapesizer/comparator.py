@@ -1,9 +1,8 @@
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
+
+from . import kit
 
 BOLTZMANN = 1.380649e-23
 CELSIUS = 273.15
@@ -55,6 +54,10 @@ COMMON_MODE_V = 0.1
 HOLD_V = 0.25
 SMALL_INPUT_V = 1e-3
 
+# the midpoint of the model deck's first clock edge, and the edge's length
+CLOCK_EDGE_NS = 1.05
+EDGE_NS = 0.1
+
 # Channel noise of the input pair as 4 k T GAMMA / gm. The excess over the long-channel
 # 2/3 covers the 0.3 um pair and the tail's share that reaches the input.
 GAMMA = 1.0
@@ -63,7 +66,6 @@ GAMMA = 1.0
 # where the latch NMOS start to conduct and regeneration takes over.
 LATCH_V = 0.3
 
-LIBRARY = "libs.tech/combined/sky130.lib.spice"
 DECK = Path(__file__).resolve().parent / "decks" / "comparator_model.spice"
 
 
@@ -126,38 +128,25 @@ def simulate(devices, corner, kit_folder, folder):
     """gm and current of one input side at the static bias, the input capacitance in reset, the time
     from the clock edge to the end of the integration at zero input, and the decision time on 1 mV."""
     process, vdd, temperature = corner
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise ComparatorError("PDK_ROOT is not set")
-    library = Path(pdk_root) / kit_folder / LIBRARY
-    if not library.is_file():
-        raise ComparatorError(f"no model library at {library}")
-    if shutil.which("ngspice") is None:
-        raise ComparatorError("ngspice is not installed")
+    models = kit.library(kit_folder, ComparatorError)
     folder = Path(folder)
     (folder / "comparator.spice").write_text(netlist(devices, wiring=WIRING_FF)
                                              + netlist(devices, "nssar_comp_open", True, WIRING_FF))
     side = [f"@m.xbias.{instance.lower()}.m{devices['input']['device']}" for instance in ("XIN_P1", "XIN_P2")]
     deck = DECK.read_text().format(
-        library=library, process=process, temperature=f"{temperature:g}", netlist="comparator.spice",
+        library=models, process=process, temperature=f"{temperature:g}", netlist="comparator.spice",
         vdd=f"{vdd:g}", common=COMMON_MODE_V, hold=HOLD_V, small_p=COMMON_MODE_V + SMALL_INPUT_V / 2,
         small_n=COMMON_MODE_V - SMALL_INPUT_V / 2, gm=" + ".join(f"{device}[gm]" for device in side),
-        current=" + ".join(f"abs({device}[id])" for device in side), latch=LATCH_V, half=vdd / 2)
+        current=" + ".join(f"abs({device}[id])" for device in side), latch=LATCH_V, half=vdd / 2,
+        delay=CLOCK_EDGE_NS - EDGE_NS / 2, edge=EDGE_NS)
     name = f"model_{process}_{vdd:g}_{temperature:g}.spice"
     (folder / name).write_text(deck)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    try:
-        run = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment, capture_output=True, text=True,
-                             timeout=300)
-    except subprocess.TimeoutExpired:
-        raise ComparatorError("ngspice did not finish the comparator model deck") from None
-    log = run.stdout + run.stderr
-    Path(folder / name).with_suffix(".log").write_text(log)
-    if run.returncode != 0 or re.search(r"^\s*error\b|timestep too small", log, re.I | re.M):
+    log = kit.run(folder, name, "comparator model", ComparatorError)
+    if re.search(r"^\s*error\b|timestep too small", log, re.I | re.M):
         raise ComparatorError(f"ngspice failed on the comparator model deck:\n{log[-2000:]}")
     return {"gm": _value(log, "gm"), "current": _value(log, "current"), "input_ff": _value(log, "input_ff"),
-            "integration_s": _value(log, "integration") - 1.05e-9, "decision_ns": 1e9 * _value(log, "decision")}
+            "integration_s": _value(log, "integration") - CLOCK_EDGE_NS * 1e-9,
+            "decision_ns": 1e9 * _value(log, "decision")}
 
 
 def noise_uv(figures, temperature):

@@ -2,10 +2,7 @@ import csv
 import io
 import json
 import math
-import os
 import re
-import shutil
-import subprocess
 import tempfile
 from pathlib import Path
 
@@ -13,7 +10,7 @@ import numpy as np
 import yaml
 
 from . import comparator as comparators
-from . import loop, network, spectrum
+from . import kit, loop, network, spectrum
 
 POINTS = 8192
 SEEDS = tuple(range(30))
@@ -43,7 +40,6 @@ WIRED = network.NODES + ("coupling",)
 WIRING_KEYS = ("fixed_ff", "per_um_ff", "count_ff", "count_um_ff", "count_um2_ff")
 DEVICE_NODES = network.NODES + ("comparator",)
 UNIT_DECK = Path(__file__).resolve().parent / "decks" / "unit_caps.spice"
-LIBRARY = "libs.tech/combined/sky130.lib.spice"
 
 
 # The comparator aims at two thirds of its noise row at its noisiest corner, and its
@@ -95,34 +91,16 @@ def timing(spec):
 
 def unit_capacitances(widths, kit_folder, folder):
     """Capacitance in fF of each square cap_mim_m3_1 unit at tt, measured in ngspice."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise SizeError("PDK_ROOT is not set")
-    library = Path(pdk_root) / kit_folder / LIBRARY
-    if not library.is_file():
-        raise SizeError(f"no model library at {library}")
-    if shutil.which("ngspice") is None:
-        raise SizeError("ngspice is not installed")
+    models = kit.library(kit_folder, SizeError)
     cards, lets, names = [], [], []
     for width in widths:
         cards.append(f"v{width} top{width} 0 dc 0 ac 1\nx{width} top{width} 0 {UNIT_DEVICE} w={width} l={width}")
         lets.append(f"let unit{width} = mag(i(v{width})) / (2 * pi * 1e6)")
         names.append(f"unit{width}")
-    deck = UNIT_DECK.read_text().format(library=library, units="\n".join(cards), lets="\n".join(lets),
+    deck = UNIT_DECK.read_text().format(library=models, units="\n".join(cards), lets="\n".join(lets),
                                         names=" ".join(names))
-    folder = Path(folder)
-    (folder / "unit_caps.spice").write_text(deck)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    try:
-        run = subprocess.run(["ngspice", "-b", "unit_caps.spice"], cwd=folder, env=environment,
-                             capture_output=True, text=True, timeout=300)
-    except subprocess.TimeoutExpired:
-        raise SizeError("ngspice did not finish the unit capacitance deck") from None
-    log = run.stdout + run.stderr
-    (folder / "unit_caps.log").write_text(log)
-    if run.returncode != 0:
-        raise SizeError(f"ngspice failed on the unit capacitance deck:\n{log[-2000:]}")
+    (Path(folder) / "unit_caps.spice").write_text(deck)
+    log = kit.run(folder, "unit_caps.spice", "unit capacitance", SizeError)
     found = {}
     for width in widths:
         match = re.search(rf"^unit{width}\s*=\s*(\S+)", log, re.M)

@@ -77,6 +77,17 @@ def test_white_density_refuses_a_sloped_band():
         bench.white_density(frequency, density)
 
 
+@pytest.mark.parametrize("spread, flat", [(1.29, True), (1.31, False)])
+def test_white_density_spread_just_inside_and_past_its_limit(spread, flat):
+    frequency = numpy.logspace(6, 10, 41)
+    density = numpy.where(frequency > 5e8, 1e-8 * math.sqrt(spread), 1e-8)
+    if flat:
+        assert bench.white_density(frequency, density) > 0
+    else:
+        with pytest.raises(BenchError, match="varies"):
+            bench.white_density(frequency, density)
+
+
 def test_white_density_needs_the_band():
     with pytest.raises(BenchError, match="fewer than three"):
         bench.white_density(numpy.logspace(3, 7, 20), numpy.full(20, 1e-8))
@@ -199,6 +210,13 @@ def test_kickback_reads_both_signs():
     assert result["n"]["energy_fj"] == pytest.approx(360.0)
 
 
+@pytest.mark.parametrize("first, second", [("p", "n"), ("n", "p")])
+def test_worst_takes_the_larger_of_either_sign(first, second):
+    steps = {first: {"kickback_uv": -9.0, "decision_ns": 3.1, "energy_fj": 500.0},
+             second: {"kickback_uv": 4.0, "decision_ns": 3.6, "energy_fj": 520.0}}
+    assert bench.worst(steps) == {"kickback_uv": 9.0, "decision_ns": 3.6, "energy_fj": 520.0}
+
+
 def test_kickback_refuses_a_wrong_decision():
     cycles = bench.kickback_plan(1.8, 2.0)
     with pytest.raises(BenchError, match="decision on an input"):
@@ -246,12 +264,14 @@ wrdata rc.txt v(b)
 """
 
 
-@pytest.mark.parametrize("scale, agrees", [(1.0, True), (2.0, False), (math.sqrt(2.0), False)])
+@pytest.mark.parametrize("scale, agrees", [(1.0, True), (1.1, True), (1.2, False), (2.0, False),
+                                           (math.sqrt(2.0), False)])
 def test_static_case_catches_a_factor_of_two(tmp_path, scale, agrees):
     """A held source sized from a density through an RC against the same density through its gain.
 
     A source twice too large, or one sized without the factor 2 of the one-sided density, must
-    miss the static case's limit.
+    miss the static case's limit, and so must one 20 % too large, while one 10 % too large
+    stays inside it.
     """
     assert shutil.which("ngspice"), "ngspice is not on the path, so the static case cannot be checked"
     density, step, ohm, farad = 1e-16, 1e-10, 1e3, 1e-12

@@ -7,7 +7,7 @@ import numpy
 
 from .. import probit
 from .. import record as records
-from .ngspice import BenchError, environment, fixed, number, read, simulate, values
+from .ngspice import BenchError, environment, fill, fixed, number, read, simulate, values
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATES = {name: ROOT / "benches" / f"comparator_{name}.spice" for name in ("noise", "static", "decisions",
@@ -113,15 +113,6 @@ def open_netlist(text, cell=CELL, internal=INTERNAL):
             raise BenchError(f"the subcircuit {cell} has no net {net}")
     opened = [f".subckt {cell}_open {' '.join(ports + list(internal))}"] + body + [f".ends {cell}_open"]
     return "\n".join(opened) + "\n"
-
-
-def fill(template, fields):
-    text = template
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", str(value))
-    if re.search(r"@[A-Z_]+@", text):
-        raise BenchError("the template has a field that nothing fills")
-    return text
 
 
 def columns(path, count):
@@ -418,6 +409,13 @@ def predicted(record, corner):
     return number(f"noise_uv at {corner}", str(table[corner]["noise_uv"]))
 
 
+def worst(steps):
+    """The larger kickback magnitude, the slower decision and the larger energy of the two signs."""
+    return {"kickback_uv": max(abs(steps[sign]["kickback_uv"]) for sign in SIGNS),
+            "decision_ns": max(steps[sign]["decision_ns"] for sign in SIGNS),
+            "energy_fj": max(steps[sign]["energy_fj"] for sign in SIGNS)}
+
+
 def decisions_per_second(record):
     """N decisions in every conversion period."""
     return record["bits"] * 1e9 / record["timing_ns"]["period"]
@@ -479,11 +477,10 @@ def measure(record, header, netlist, vdd, folder, corner, static=True):
                   f"energy_fj_{sign} = {fixed(steps[sign]['energy_fj'], 2)}"]
         for delay, step_uv in zip(AFTER_RESET_NS, steps[sign]["after_uv"]):
             lines.append(f"kickback_uv_{sign}_{int(delay * 1000)}ps = {fixed(step_uv, 2)}")
-    energy = max(steps[sign]["energy_fj"] for sign in SIGNS)
-    lines += [f"kickback_uv = {fixed(max(abs(steps[sign]['kickback_uv']) for sign in SIGNS), 2)}",
-              f"decision_ns = {fixed(max(steps[sign]['decision_ns'] for sign in SIGNS), 4)}",
-              f"energy_fj = {fixed(energy, 2)}",
-              f"power_uw = {fixed(energy * 1e-15 * decisions_per_second(record) * 1e6, 3)}"]
+    found = worst(steps)
+    lines += [f"kickback_uv = {fixed(found['kickback_uv'], 2)}", f"decision_ns = {fixed(found['decision_ns'], 4)}",
+              f"energy_fj = {fixed(found['energy_fj'], 2)}",
+              f"power_uw = {fixed(found['energy_fj'] * 1e-15 * decisions_per_second(record) * 1e6, 3)}"]
     return lines
 
 

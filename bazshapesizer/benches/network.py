@@ -3,7 +3,7 @@ from pathlib import Path
 
 from .. import extracted, fit, network
 from .. import record as records
-from .ngspice import BenchError, environment, number, simulate, values
+from .ngspice import BenchError, environment, fill, number, simulate, values
 
 CYCLES = 8
 EDGE_NS = 0.5
@@ -166,12 +166,7 @@ def deck(template, record, header, netlist, vdd, case):
         "STOP": f"{len(cycles) * record['timing_ns']['period']}",
         "MEASURES": measures(record, cycles),
     }
-    text = template
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", str(value))
-    if "@" in text.split(".control")[0]:
-        raise BenchError("the template has a field that nothing fills")
-    return text, cycles
+    return fill(template, fields), cycles
 
 
 def measure(text, cycles):

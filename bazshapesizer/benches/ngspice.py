@@ -66,3 +66,14 @@ def read(found, name):
 def fixed(value, digits):
     # adding zero turns a rounded -0.0 into 0.0, so no figure reads as a negative zero
     return f"{round(value, digits) + 0.0:.{digits}f}"
+
+
+def fill(template, fields):
+    """A deck template with each @FIELD@ replaced, and none left over."""
+    text = template
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", str(value))
+    if re.search(r"@[A-Z_]+@", text):
+        raise BenchError("the template has a field that nothing fills")
+    return text
+

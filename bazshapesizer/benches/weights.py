@@ -4,7 +4,7 @@ from pathlib import Path
 from .. import fit, linearity, loop, network
 from .. import record as records
 from .network import bit_names, conversion
-from .ngspice import BenchError, environment, fixed, number, read, simulate, values
+from .ngspice import BenchError, environment, fill, fixed, number, read, simulate, values
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "weights.spice"
@@ -192,12 +192,7 @@ def deck(template, record, header, netlist, vdd, plan):
         "STOP": f"{plan['times'][-1]['release'] + 5:.4f}",
         "MEASURES": measures(plan),
     }
-    text = template
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", value)
-    if "@" in text:
-        raise BenchError("the template has a field that nothing fills")
-    return text
+    return fill(template, fields)
 
 
 

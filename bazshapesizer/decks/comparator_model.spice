@@ -20,7 +20,7 @@ vreset_other reset_other 0 {common}
 xreset reset_g reset_other reset_clk reset_out_p reset_out_n reset_ready vdd vss nssar_comp
 
 * integration at zero input, and a decision on a small input
-vclk clk 0 pulse(0 {vdd} 1n 0.1n 0.1n 20n 40n)
+vclk clk 0 pulse(0 {vdd} {delay:g}n {edge:g}n {edge:g}n 20n 40n)
 vzero zero 0 {common}
 xzero zero zero clk zero_out_p zero_out_n zero_ready vdd vss nssar_comp
 vsmall_p small_p 0 {small_p}
