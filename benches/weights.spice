@@ -1,7 +1,9 @@
 * weights bench: bit-group steps and network of nssar_core
 .include "@HEADER@"
 .include "@NETLIST@"
-.option reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-17
+* Gear integration, because the trapezoidal rule stalled on the carry into bit3 of
+* the n side in one of 60 mismatch samples at tt
+.option reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-17 method=gear
 
 * ideal switches stand in for the sampler cell, which is not built yet
 .model sampler sw vt=0.5 vh=0.1 ron=50 roff=1e12

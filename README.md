@@ -108,7 +108,9 @@ to half the supply, and the S3 junctions bend it, so the bench builds the weight
 LSB's step and the major carry of each higher group, about a one-unit swing. The weights
 are normalised so that both sides together hold 126 units. The same deck fits the zero and
 the attenuation of each side, and `bazshapesizer.linearity` turns the weights into the
-DAC's DNL and INL over every code, with the differential LSB of two units.
+DAC's DNL and INL over every code, with the differential LSB of two units. The deck
+integrates with Gear's method, because the trapezoidal rule stalled on the carry into bit3
+of the n side in one of 60 mismatch samples at tt.
 
 | figure | meaning |
 |---|---|
@@ -121,11 +123,11 @@ DAC's DNL and INL over every code, with the differential LSB of two units.
 
 | corner | largest weight error (%) | DNL (LSB) | INL (LSB) | zero, p | attenuation, p |
 |---|---|---|---|---|---|
-| tt | 0.37 | +0.0056 at code 32 | -0.0061 at code 28 | 0.8507 | 7.689 |
-| ss_cold | 0.28 | +0.0069 at code 32 | -0.0057 at code 14 | 0.8525 | 7.642 |
-| ss_hot | 0.31 | -0.0041 at code 24 | -0.0044 at code 28 | 0.8525 | 7.652 |
-| ff_cold | 0.45 | -0.0063 at code 24 | -0.0069 at code 28 | 0.8487 | 7.735 |
-| ff_hot | 0.33 | -0.0041 at code 8 | +0.0034 at code 19 | 0.8531 | 7.643 |
+| tt | 0.37 | +0.0056 at code 32 | -0.0060 at code 28 | 0.8507 | 7.689 |
+| ss_cold | 0.29 | +0.0069 at code 32 | -0.0057 at code 14 | 0.8525 | 7.642 |
+| ss_hot | 0.31 | -0.0041 at code 8 | -0.0044 at code 28 | 0.8525 | 7.652 |
+| ff_cold | 0.45 | -0.0063 at code 8 | -0.0069 at code 28 | 0.8487 | 7.735 |
+| ff_hot | 0.33 | -0.0040 at code 8 | +0.0034 at code 19 | 0.8531 | 7.643 |
 
 The largest weight error is that of the p side's LSB at every corner, which carries 0.1 fF
 more coupling from its bottom plate to its top plate line than the mean unit. At tt the
