@@ -35,20 +35,18 @@ build/layout/sizing.tcl: $(RECORD) $(BIN)/bazshapesizer bazshapesizer/record.py 
 	mkdir -p build/layout
 	PYTHONPATH=$(CURDIR) $(BIN)/bazshapesizer record $(RECORD) --out $@
 
-SHARED := layout/draw.tcl layout/capacitors.tcl layout/check.sh layout/check.tcl build/layout/sizing.tcl
+SHARED := layout/draw.tcl layout/capacitors.tcl build/layout/sizing.tcl
 
 build/layout/nssar_ns.gds: layout/nssar_ns.tcl $(SHARED)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nssar_ns.tcl < /dev/null > build/layout/nssar_ns.log 2>&1 \
 		|| { tail -n 40 build/layout/nssar_ns.log; rm -f $@; exit 1; }
-	layout/check.sh $(MAGICRC) nssar_ns
 	test -s $@
 
 build/layout/nssar_comp.gds: layout/nssar_comp.tcl $(SHARED)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nssar_comp.tcl < /dev/null > build/layout/nssar_comp.log 2>&1 \
 		|| { tail -n 40 build/layout/nssar_comp.log; rm -f $@; exit 1; }
-	layout/check.sh $(MAGICRC) nssar_comp
 	test -s $@
 
 # one Magic run draws the DAC and joins it to nssar_ns as drawn
@@ -56,8 +54,6 @@ build/layout/nssar_dac.gds build/layout/nssar_core.gds &: layout/nssar_dac.tcl l
 		build/layout/nssar_ns.gds $(SHARED)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nssar_core.tcl < /dev/null > build/layout/nssar_core.log 2>&1 \
 		|| { tail -n 40 build/layout/nssar_core.log; rm -f build/layout/nssar_dac.gds build/layout/nssar_core.gds; exit 1; }
-	layout/check.sh $(MAGICRC) nssar_dac || { rm -f build/layout/nssar_core.gds; exit 1; }
-	layout/check.sh $(MAGICRC) nssar_core || { rm -f build/layout/nssar_dac.gds; exit 1; }
 	test -s build/layout/nssar_dac.gds && test -s build/layout/nssar_core.gds
 
 # switch capacitance that the record's device estimates come from
@@ -81,17 +77,17 @@ ntf-benchmark: $(BIN)/bazshapesizer
 		"subprocess.run(['$(BIN)/bazshapesizer', 'ntf', '--bits', '6', '--b', '2', '--c', '16', \
 		'--out', 'build/ntf_benchmark'], check=True, stdout=subprocess.DEVNULL)"
 
-# wall time of size on the reference spec and of one loop run of 30 seeds, on one core
+# wall time of size on the reference spec and of the loop runs of one sizing, on one core
 ONE_CORE := OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 taskset -c 0
 
 size-benchmark: $(BIN)/bazshapesizer
-	$(ONE_CORE) $(BIN)/python -m timeit -n 1 -r 3 -s "import subprocess" \
+	$(ONE_CORE) $(BIN)/python -m timeit -n 1 -r 1 -s "import subprocess" \
 		"subprocess.run(['$(BIN)/bazshapesizer', 'size', 'specs/audio_band_4ms.yaml', \
 		'--out', 'build/size_benchmark'], check=True, stdout=subprocess.DEVNULL)"
-	$(ONE_CORE) $(BIN)/python -m timeit -n 1 -r 5 -s "from bazshapesizer import record, size, spec; \
+	$(ONE_CORE) $(BIN)/python -m timeit -n 1 -r 3 -s "from bazshapesizer import record, size, spec; \
 		s = spec.load('specs/audio_band_4ms.yaml'); r = record.load('$(RECORD)'); \
 		item = size.design(r['bits'], r['unit']['w_um'], r['unit']['c_ff'], r['b'], r['c'], size.load_parasitics())" \
-		"size.evaluate(s, 6, [item], size.SEEDS, runs=('edge_plugged',))"
+		"size.evaluate(s, 6, [item], size.SEEDS)"
 
 test: $(BIN)/bazshapesizer
 	$(BIN)/python -m pytest -q

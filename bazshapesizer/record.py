@@ -67,6 +67,9 @@ def check(data):
     for name in COMPARATOR:
         _device(_section(devices, name, "comparator.devices"), f"comparator.{name}")
     _number(_section(comparator, "reset_ns", "comparator"), "comparator.reset_ns")
+    kickback = _section(comparator, "kickback", "comparator")
+    for key in ("load_on_g_ff", "step_uv", "charge_ac"):
+        _number(_section(kickback, key, "comparator.kickback"), f"comparator.kickback.{key}")
     predicted = _section(comparator, "predicted", "comparator")
     if not isinstance(predicted, dict) or not predicted:
         raise RecordError("comparator.predicted holds no corner")
@@ -90,6 +93,19 @@ def parasitics_ff(record):
     """Estimated capacitance on each node of the network, devices and wiring together."""
     lumps = record["parasitics_ff"]
     return {node: lumps["devices"][node] + lumps["wiring"][node] for node in NODES}
+
+
+def load_on_g_ff(record):
+    """Capacitance on each g during the conversion, in fF.
+
+    g holds cC0, the S4 and wiring parasitics, and bC0 in series with the DAC top plate,
+    whose bottom plates sit at a supply rail.
+    """
+    unit = record["unit"]["c_ff"]
+    lumps = parasitics_ff(record)
+    top = 2 ** record["bits"] * unit + lumps["top"] + lumps["plate_a"]
+    series = 1.0 / (1.0 / (record["b"] * unit) + 1.0 / top)
+    return record["c"] * unit + lumps["g"] + series + lumps["plate_b"]
 
 
 def tcl(record):

@@ -11,16 +11,22 @@ import yaml
 
 from . import comparator as comparators
 from . import kit, loop, network, spectrum
+from . import record as records
 
 POINTS = 8192
 SEEDS = tuple(range(30))
-SCREEN_SEEDS = SEEDS[:1]
 MARGIN_DB = 1.0
 BLOCK = 96
 
 # The unplugged array is barely dithered, and its in-band noise swings by about 2 dB as the
-# level moves by 0.5 %. The level spread of the reported figure covers more than one swing.
-LEVEL_SPREAD = 0.015
+# level moves by 0.5 %, so every figure is taken over thirteen levels within 1.5 % of the tone's.
+LEVELS = tuple(1 + 0.0025 * k for k in range(-6, 7))
+TONES = {"edge": "band_edge_hz", "middle": "middle_hz", "low": "low_hz"}
+RUNS = ("edge_plugged", "edge_unplugged", "middle_plugged", "low_plugged")
+REPORTED_RUNS = ("low_unplugged",)
+
+# seeds and runs of each stage of the search, the band edge's gain first since it decides most
+STAGES = ((SEEDS[:1], RUNS[:2]), (SEEDS[:6], RUNS[:2]), (SEEDS, RUNS[:2]), (SEEDS, RUNS))
 
 UNIT_DEVICE = "sky130_fd_pr__cap_mim_m3_1"
 UNITS_UM = tuple(range(2, 7))
@@ -226,68 +232,129 @@ def conditions(spec):
 
 
 def tones(spec):
-    """The band-edge tone and the low tone, each placed on its coherent bin."""
-    placed = {}
-    for name, key in (("edge", "band_edge_hz"), ("low", "low_hz")):
-        placed[name] = spectrum.coherent(spec["tone"][key], POINTS, spec["rate_hz"])[1]
-    return placed
+    """The band-edge, middle and low tones, each placed on its coherent bin."""
+    return {name: spectrum.coherent(spec["tone"][key], POINTS, spec["rate_hz"])[1] for name, key in TONES.items()}
 
 
-def stimulus(amplitude, frequency, rate, seed, spread=0.0):
-    """A coherent tone whose phase the seed draws, and its level within the relative spread."""
+def stimulus(amplitude, frequency, rate, seed, level=1.0):
+    """A coherent tone whose phase the seed draws, at a level relative to the amplitude."""
     phase = np.random.default_rng((seed, 1)).uniform(0, 2 * np.pi)
-    scale = 1 + np.random.default_rng((seed, 2)).uniform(-spread, spread) if spread else 1.0
-    return scale * amplitude * np.sin(2 * np.pi * frequency * np.arange(POINTS) / rate + phase)
+    return level * amplitude * np.sin(2 * np.pi * frequency * np.arange(POINTS) / rate + phase)
 
 
-def evaluate(spec, bits, items, seeds, runs=("edge_plugged", "edge_unplugged", "low_plugged", "low_unplugged"),
-             spread=0.0):
-    """Runs the loop for each candidate and seed, and gives each candidate's figures per seed."""
+def measure(spec, bits, items, seeds, runs, levels=LEVELS):
+    """Runs the loop for each candidate, run, seed and level, and gives each candidate's in-band noise power
+    and SNDR by run and seed, one value a level."""
     where = conditions(spec)
     placed = tones(spec)
     batch = loop.Batch(bits)
     slots = []
-    inputs = {(tone, seed): stimulus(where["amplitude_v"], placed[tone], spec["rate_hz"], seed, spread)
-              for tone in placed for seed in seeds}
-    for item in items:
+    for index, item in enumerate(items):
         for run in runs:
             tone, state = run.split("_")
             converter = loop.converter(bits, item["b_effective"], item["c"], item["units"], item["unit_ff"],
                                        plugged=state == "plugged")
             for seed in seeds:
-                slots.append((id(item), run, seed))
-                batch.add(converter, inputs[(tone, seed)], where["vdd"], where["temperature_c"], where["noise_v"],
-                          where["offset_v"], where["kickback_v"], seed)
+                nominal = stimulus(where["amplitude_v"], placed[tone], spec["rate_hz"], seed)
+                for level in levels:
+                    slots.append((index, run, seed, level))
+                    batch.add(converter, level * nominal, where["vdd"], where["temperature_c"], where["noise_v"],
+                              where["offset_v"], where["kickback_v"], seed)
     codes = batch.run()
-    figures = {}
+    measured = [{} for _ in items]
     for run in runs:
         tone = run.split("_")[0]
         rows = [i for i, slot in enumerate(slots) if slot[1] == run]
         analysed = spectrum.analyse(codes[rows], spec["rate_hz"], placed[tone], spec["band_hz"])
-        for i, row in enumerate(rows):
-            key, _, seed = slots[row]
-            figures.setdefault(key, {}).setdefault(run, {})[seed] = {
-                "sndr_db": float(analysed["sndr_db"][i]), "noise": float(analysed["noise_power"][i])}
-    results = []
-    for item in items:
-        results.append(summary(figures[id(item)], seeds))
-    return results, codes, slots
+        for position, row in enumerate(rows):
+            index, _, seed, level = slots[row]
+            entry = measured[index].setdefault(run, {}).setdefault(
+                seed, {"levels": [], "noise": [], "sndr_db": []})
+            entry["levels"].append(level)
+            entry["noise"].append(float(analysed["noise_power"][position]))
+            entry["sndr_db"].append(float(analysed["sndr_db"][position]))
+    return measured, codes, slots
 
 
-def summary(figures, seeds):
-    """SNDR as the lower of the two tones, and the shaping gain at each tone, per seed, with mean and worst."""
-    sndr = [min(figures["edge_plugged"][s]["sndr_db"], figures["low_plugged"][s]["sndr_db"])
-            if "low_plugged" in figures else figures["edge_plugged"][s]["sndr_db"] for s in seeds]
-    result = {"seeds": len(seeds), "sndr_db": sndr}
-    for tone in ("edge", "low"):
-        if f"{tone}_unplugged" in figures and f"{tone}_plugged" in figures:
-            result[f"gain_{tone}_db"] = [10 * math.log10(figures[f"{tone}_unplugged"][s]["noise"]
-                                                         / figures[f"{tone}_plugged"][s]["noise"]) for s in seeds]
+def merge(measured, more):
+    """Adds the runs and seeds of a later measurement of the same candidate."""
+    for run, seeds in more.items():
+        measured.setdefault(run, {}).update(seeds)
+    return measured
+
+
+def _levels(entry, where, levels):
+    if not isinstance(entry, dict) or tuple(entry.get("levels", ())) != tuple(levels):
+        raise SizeError(f"{where} was not measured at the levels {', '.join(f'{level:g}' for level in levels)}")
+    for key in ("noise", "sndr_db"):
+        values = entry.get(key)
+        if not isinstance(values, (list, tuple)) or len(values) != len(levels):
+            raise SizeError(f"{where} holds {key} for other levels than it was measured at")
+        if not all(isinstance(value, float) and math.isfinite(value) for value in values):
+            raise SizeError(f"{where} holds a {key} that is not a finite number")
+    if not all(value > 0 for value in entry["noise"]):
+        raise SizeError(f"{where} holds an in-band noise power that is not positive")
+    return entry
+
+
+def averaged_gain_db(unplugged, plugged):
+    """The ratio in dB of the unplugged array's in-band noise power to the plugged array's, each averaged
+    over the same input levels."""
+    return 10 * math.log10(sum(unplugged) / sum(plugged))
+
+
+def level_gains_db(unplugged, plugged):
+    """The ratio in dB at each input level."""
+    return [10 * math.log10(u / p) for u, p in zip(unplugged, plugged)]
+
+
+def summary(measured, levels=LEVELS):
+    """Each seed's figures, with their mean and worst over the seeds.
+
+    The SNDR is the lowest over the plugged tones and the levels. The shaping gain at a tone
+    is the ratio of the level-averaged in-band noise powers, and the gain at the worst single
+    level the lowest ratio of any one level.
+    """
+    if "edge_plugged" not in measured:
+        raise SizeError("the band-edge tone of the plugged array was not measured")
+    seeds = sorted(measured["edge_plugged"])
+    result = {"seeds": len(seeds), "runs": sorted(measured)}
+    entries = {}
+    for run, by_seed in measured.items():
+        if sorted(by_seed) != seeds:
+            raise SizeError(f"{run} was measured on seeds {sorted(by_seed)}, the band edge on {seeds}")
+        entries[run] = {seed: _levels(by_seed[seed], f"{run} seed {seed}", levels) for seed in seeds}
+    plugged = [tone for tone in TONES if f"{tone}_plugged" in entries]
+    sndr, sndr_tones = [], []
+    for seed in seeds:
+        lowest = {tone: min(entries[f"{tone}_plugged"][seed]["sndr_db"]) for tone in plugged}
+        tone = min(lowest, key=lambda name: (lowest[name], list(TONES).index(name)))
+        sndr.append(lowest[tone])
+        sndr_tones.append(tone)
+    result["sndr_db"] = sndr
+    for tone in TONES:
+        if f"{tone}_unplugged" in entries and f"{tone}_plugged" in entries:
+            pairs = [(entries[f"{tone}_unplugged"][seed]["noise"], entries[f"{tone}_plugged"][seed]["noise"])
+                     for seed in seeds]
+            result[f"gain_{tone}_db"] = [averaged_gain_db(*pair) for pair in pairs]
+            result[f"level_gain_{tone}_db"] = [min(level_gains_db(*pair)) for pair in pairs]
     for key in list(result):
         if key.endswith("_db"):
             values = result[key]
             result[key] = {"mean": float(np.mean(values)), "worst": float(np.min(values)), "seeds": values}
+    worst = int(np.argmin(sndr))
+    result["sndr_db"]["tone"] = sndr_tones[worst]
     return result
+
+
+def evaluate(spec, bits, items, seeds, runs=RUNS, levels=LEVELS):
+    """Each candidate's figures over the seeds, with the codes and their slots."""
+    measured, codes, slots = measure(spec, bits, items, seeds, runs, levels)
+    return [summary(entry, levels) for entry in measured], codes, slots
+
+
+def complete(result):
+    return result["seeds"] == len(SEEDS) and all(run in result["runs"] for run in RUNS)
 
 
 def meets(result, spec, margin=MARGIN_DB):
@@ -306,72 +373,95 @@ def shortfall(result, spec):
 
 def choose(evaluated, spec):
     """The candidate of least total capacitance among those that meet the rows, or None."""
-    passing = [(item, result) for item, result in evaluated if result["seeds"] == len(SEEDS) and meets(result, spec)]
+    passing = [(item, result) for item, result in evaluated if complete(result) and meets(result, spec)]
     if not passing:
         return None
     return min(passing, key=lambda pair: (pair[0]["total_pf"], pair[0]["width_um"], pair[0]["b"], pair[0]["c"]))
 
 
-def search(spec, units_ff, model, block=BLOCK):
-    """Walks the candidates from the least total capacitance up.
+def staged(spec, items, margin=MARGIN_DB, stages=STAGES):
+    """Measures the candidates stage by stage, and drops each one as soon as it misses the rows.
 
-    Each block of candidates runs on the first seed alone. One that misses there cannot meet the
-    rows over all seeds, because the worst of 30 is never above the first, so only the others run
-    all 30. The search stops after the block that holds the first candidate to meet the rows.
+    Every figure is the worst over the seeds, tones and levels measured so far, so a later stage
+    can only lower it, and a candidate that misses after one stage misses after all of them.
+    Gives each candidate's figures, the stage it ended at, and whether it met the rows after the last.
     """
     bits = spec["bits"]
-    ordered = candidates(bits, units_ff, model)
+    measured = [{} for _ in items]
+    outcome = [None] * len(items)
+    alive = list(range(len(items)))
+    for number, (seeds, runs) in enumerate(stages):
+        # each candidate runs only the seeds and runs that an earlier stage left out
+        groups = {}
+        for index in alive:
+            lacking = {run: [seed for seed in seeds if seed not in measured[index].get(run, {})] for run in runs}
+            missing = tuple(run for run in runs if lacking[run])
+            new_seeds = tuple(sorted({seed for run in missing for seed in lacking[run]}))
+            groups.setdefault((missing, new_seeds), []).append(index)
+        for (missing, new_seeds), indices in groups.items():
+            if missing:
+                more, _, _ = measure(spec, bits, [items[index] for index in indices], new_seeds, missing)
+                for index, entry in zip(indices, more):
+                    merge(measured[index], entry)
+        survivors = []
+        for index in alive:
+            trimmed = {run: {seed: measured[index][run][seed] for seed in seeds}
+                       for run in measured[index] if set(seeds) <= set(measured[index][run])}
+            result = summary(trimmed)
+            if meets(result, spec, margin):
+                survivors.append(index)
+                outcome[index] = (result, number, number == len(stages) - 1)
+            else:
+                outcome[index] = (result, number, False)
+        alive = survivors
+    return outcome, measured
+
+
+def search(spec, units_ff, model, block=BLOCK):
+    """Walks the candidates from the least total capacitance up, a block at a time through the stages,
+    and stops after the block that holds the first candidate to meet the rows."""
+    ordered = candidates(spec["bits"], units_ff, model)
     screened, evaluated = [], []
     for start in range(0, len(ordered), block):
         items = ordered[start:start + block]
-        results, _, _ = evaluate(spec, bits, items, SCREEN_SEEDS, runs=("edge_plugged", "edge_unplugged",
-                                                                        "low_plugged"))
-        survivors = []
-        for item, result in zip(items, results):
-            if meets(result, spec):
-                survivors.append(item)
-            else:
-                screened.append((item, result))
-        if survivors:
-            results, _, _ = evaluate(spec, bits, survivors, SEEDS)
-            evaluated.extend(zip(survivors, results))
-        chosen = choose(evaluated, spec)
+        outcome, measured = staged(spec, items)
+        for item, (result, stage, _), entry in zip(items, outcome, measured):
+            (evaluated if stage == len(STAGES) - 1 else screened).append((item, result, stage, entry))
+        chosen = choose([(item, result) for item, result, _, _ in evaluated], spec)
         if chosen:
-            return chosen, evaluated, screened
+            entry = next(entry for item, _, _, entry in evaluated if item is chosen[0])
+            return chosen + (entry,), evaluated, screened
     return None, evaluated, screened
 
 
 def best_candidate(evaluated, screened, spec):
-    pool = evaluated + screened
+    pool = [(item, result) for item, result, _, _ in evaluated + screened]
     if not pool:
         return None
-    return min(pool, key=lambda pair: (pair[1]["seeds"] != len(SEEDS), shortfall(pair[1], spec)))
+    return min(pool, key=lambda pair: (not complete(pair[1]), shortfall(pair[1], spec)))
 
 
-def headroom(spec, item, steps=16, most=2.0):
-    """How much more capacitance g may take before the worst seed misses a row, from a ladder of added c_p.
+def headroom(spec, item, steps=16, most=2.0, stages=STAGES):
+    """How much more capacitance g may take before the worst seed misses a row, up a ladder of added c_p.
 
-    The ladder adds 0 to most times the candidate's own c_p in equal steps, all in one batch. It
-    gives the last rung up to which every seed meets both rows without the search margin, and
-    the first rung that misses, or None when every rung meets them.
+    The ladder adds 0 to most times the candidate's own c_p in equal steps. Each rung runs
+    through the stages without the search margin, and the walk stops at the first rung that
+    misses. Gives the last rung that met the rows and the first that missed, or None when every
+    rung meets them.
     """
     c_p = c_p_ff(item)
     rungs = [c_p * most * i / steps for i in range(steps + 1)]
-    ladder = []
+    held, missed, ladder = None, None, []
     for extra in rungs:
         units = dict(item["units"])
         units["g"] += extra / item["unit_ff"]
-        ladder.append(dict(item, units=units))
-    results, _, _ = evaluate(spec, spec["bits"], ladder, SEEDS, runs=("edge_plugged", "edge_unplugged", "low_plugged"))
-    held, missed = None, None
-    for extra, result in zip(rungs, results):
-        if not meets(result, spec, margin=0.0):
+        (result, _, met), = staged(spec, [dict(item, units=units)], margin=0.0, stages=stages)[0]
+        ladder.append((extra, result["sndr_db"]["worst"], result["gain_edge_db"]["worst"]))
+        if not met:
             missed = extra
             break
         held = extra
-    return {"c_p_ff": c_p, "held_ff": held, "missed_ff": missed, "step_ff": rungs[1] - rungs[0],
-            "ladder": [(extra, result["sndr_db"]["worst"], result["gain_edge_db"]["worst"])
-                       for extra, result in zip(rungs, results)]}
+    return {"c_p_ff": c_p, "held_ff": held, "missed_ff": missed, "step_ff": rungs[1] - rungs[0], "ladder": ladder}
 
 
 def c_p_ff(item):
@@ -392,15 +482,16 @@ def size(spec, kit_folder):
     if chosen is None:
         result["best"] = best_candidate(evaluated, screened, spec)
         return result
-    item, result["final"] = chosen
+    item, _, measured = chosen
+    result["chosen"] = chosen[:2]
 
-    spread, _, _ = evaluate(spec, spec["bits"], [item], SEEDS, runs=("edge_plugged", "edge_unplugged"),
-                            spread=LEVEL_SPREAD)
-    result["level_spread"] = spread[0]
+    # the gain at the low tone gates nothing, so only the chosen sizing runs its unplugged array
+    merge(measured, measure(spec, spec["bits"], [item], SEEDS, REPORTED_RUNS)[0][0])
+    result["final"] = summary(measured)
 
-    # the first seed again, for the spectra of the plot
-    _, codes, slots = evaluate(spec, spec["bits"], [item], SEEDS[:1])
-    result["codes"] = {run: codes[index] for index, (_, run, _) in enumerate(slots)}
+    # the nominal level on the first seed, for the spectra of the plot
+    _, codes, slots = measure(spec, spec["bits"], [item], SEEDS[:1], RUNS + REPORTED_RUNS, levels=(1.0,))
+    result["codes"] = {run: codes[index] for index, (_, run, _, _) in enumerate(slots)}
     result["headroom"] = headroom(spec, item)
 
     held = result["headroom"]["held_ff"] or 0.0
@@ -494,7 +585,7 @@ def record(result, spec_path):
     spec = result["spec"]
     item = result["chosen"][0]
     lumps = item["lumps_ff"]
-    return {
+    data = {
         "name": spec["name"],
         "spec": str(spec_path),
         "bits": spec["bits"],
@@ -511,15 +602,20 @@ def record(result, spec_path):
             "model": result["model"],
         },
         "timing_ns": {key: round(value, 3) for key, value in result["timing_ns"].items()},
-        "comparator": comparator_record(result["comparator"]),
         "unsized": list(UNSIZED),
     }
+    data["comparator"] = comparator_record(result["comparator"], data, spec)
+    return data
 
 
-def comparator_record(sized):
+def comparator_record(sized, data, spec):
+    """The comparator's section, with the charge that its kickback may leave on the record's load on g."""
+    load = records.load_on_g_ff(data)
+    step = spec["figures"]["comparator_kickback_uv"]
     return {
         "devices": sized["devices"],
         "reset_ns": RESET_NS,
+        "kickback": {"load_on_g_ff": round(load, 2), "step_uv": step, "charge_ac": round(load * step * 1e-3, 2)},
         "noise_aim_uv": round(sized["aim_uv"], 1),
         "decision_budget_ns": round(sized["decision_budget_ns"], 3),
         "decision_aim_ns": round(sized["decision_aim_ns"], 3),
@@ -559,16 +655,19 @@ def report(result):
               f"comparator noise {where['noise_v'] * 1e6:g} uV rms, offset {where['offset_v'] * 1e6:g} uV",
               f"  kickback {abs(where['kickback_v']) * 1e6:g} uV on the stored residue, away from the side "
               f"that the last decision found higher",
-              f"  tones {placed['edge'] / 1e3:.2f} kHz and {placed['low'] / 1e3:.2f} kHz at "
-              f"{spec['tone']['level_dbfs']:g} dBFS, {POINTS} points, seeds {SEEDS[0]} to {SEEDS[-1]}",
+              f"  tones {placed['edge'] / 1e3:.2f}, {placed['middle'] / 1e3:.2f} and {placed['low'] / 1e3:.2f} kHz, "
+              f"{len(LEVELS)} levels from {LEVELS[0]:g} to {LEVELS[-1]:g} times {spec['tone']['level_dbfs']:g} dBFS, "
+              f"{POINTS} points, seeds {SEEDS[0]} to {SEEDS[-1]}",
               f"  rows SNDR {figures['sndr_db']:g} dB and shaping gain {figures['shaping_gain_db']:g} dB, "
               f"each with a margin of {MARGIN_DB:g} dB on the worst seed", ""]
 
+    ended = [sum(1 for entry in result["screened"] if entry[2] == number) for number in range(len(STAGES) - 1)]
     lines += ["search",
               f"  units {UNITS_UM[0]} to {UNITS_UM[-1]} um, b {B_STEP} to {B_MOST} in steps of {B_STEP}, "
               f"c {C_STEP} to {C_MOST} in steps of {C_STEP}, least total capacitance first",
-              f"  {len(result['screened'])} candidates missed the rows on seed {SEEDS[0]}, "
-              f"{len(result['evaluated'])} ran on all {len(SEEDS)} seeds", ""]
+              f"  {ended[0]} candidates missed the rows at the band edge on seed {SEEDS[0]}, {ended[1]} on seeds "
+              f"{SEEDS[0]} to {STAGES[1][0][-1]}, {ended[2]} on all {len(SEEDS)} seeds, and "
+              f"{len(result['evaluated'])} ran every tone on all seeds", ""]
 
     lines += ["chosen",
               f"  {describe(item)}, {item['unit_ff']:.3f} fF a unit, {item['total_pf']:.3f} pF a side",
@@ -576,13 +675,12 @@ def report(result):
               f"zero {net['zero']:.4f}, attenuation {net['attenuation']:.3f}, "
               f"unplugged zero {net['unplugged_zero']:.4f}", ""]
 
-    rows = [("SNDR, lower of the two tones", final, "sndr_db", ""),
-            ("shaping gain at the band edge", final, "gain_edge_db", ""),
-            ("shaping gain at the low tone", final, "gain_low_db", "   gates nothing"),
-            (f"shaping gain, level within {100 * LEVEL_SPREAD:g} %", result["level_spread"], "gain_edge_db",
-             "   gates nothing")]
+    rows = [("SNDR, worst level and tone", "sndr_db", f"   worst at {placed[final['sndr_db']['tone']] / 1e3:.2f} kHz"),
+            ("shaping gain over the levels", "gain_edge_db", ""),
+            ("gain at the worst single level", "level_gain_edge_db", "   gates nothing"),
+            ("gain at the low tone", "gain_low_db", "   gates nothing")]
     lines += [f"{'figures of the chosen sizing':<34}    mean   worst"]
-    lines += [f"  {label:<32}{_figure(figures_, key)}{note}" for label, figures_, key, note in rows]
+    lines += [f"  {label:<32}{_figure(final, key)}{note}" for label, key, note in rows]
     lines += [""]
     if room["held_ff"] is None:
         grow = "nothing, since a seed misses a row at its own c_p"
@@ -612,12 +710,12 @@ def report(result):
     lines += [f"  input capacitance allowed by c_p {sized['allowed_ff']:.1f} fF, decision budget "
               f"{sized['decision_budget_ns']:.2f} ns at {DECIDING}", ""]
 
-    lines += ["candidates run on all seeds",
-              "  unit   b    c  total pF   SNDR mean  worst   gain mean  worst  low gain mean  worst  meets"]
-    for candidate, figures_ in result["evaluated"]:
+    lines += ["candidates run on every tone and seed",
+              "  unit   b    c  total pF   SNDR mean  worst   gain mean  worst  meets"]
+    for candidate, figures_, _, _ in result["evaluated"]:
         lines.append(f"  {candidate['width_um']:4d} {candidate['b']:3d} {candidate['c']:4d} {candidate['total_pf']:9.3f}"
                      f"     {_figure(figures_, 'sndr_db')}     {_figure(figures_, 'gain_edge_db')}"
-                     f"         {_figure(figures_, 'gain_low_db')}  {'yes' if meets(figures_, spec) else 'no'}")
+                     f"  {'yes' if meets(figures_, spec) else 'no'}")
     return "\n".join(lines) + "\n"
 
 
@@ -626,20 +724,23 @@ def table(result):
     spec = result["spec"]
     out = io.StringIO()
     writer = csv.writer(out, lineterminator="\n")
-    writer.writerow(["unit_um", "b", "c", "total_pf", "seeds", "sndr_mean_db", "sndr_worst_db", "gain_mean_db",
-                     "gain_worst_db", "meets"])
-    pairs = sorted(result["screened"] + result["evaluated"],
-                   key=lambda pair: (pair[0]["total_pf"], pair[0]["width_um"], pair[0]["b"], pair[0]["c"]))
-    for item, figures in pairs:
-        writer.writerow([item["width_um"], item["b"], item["c"], f"{item['total_pf']:.4f}", figures["seeds"],
+    writer.writerow(["unit_um", "b", "c", "total_pf", "stage", "seeds", "tones", "sndr_mean_db", "sndr_worst_db",
+                     "gain_mean_db", "gain_worst_db", "meets"])
+    entries = sorted(result["screened"] + result["evaluated"],
+                     key=lambda entry: (entry[0]["total_pf"], entry[0]["width_um"], entry[0]["b"], entry[0]["c"]))
+    for item, figures, stage, _ in entries:
+        tones_run = sorted({run.split("_")[0] for run in figures["runs"]}, key=list(TONES).index)
+        writer.writerow([item["width_um"], item["b"], item["c"], f"{item['total_pf']:.4f}", stage + 1,
+                         figures["seeds"], " ".join(tones_run),
                          f"{figures['sndr_db']['mean']:.3f}", f"{figures['sndr_db']['worst']:.3f}",
                          f"{figures['gain_edge_db']['mean']:.3f}", f"{figures['gain_edge_db']['worst']:.3f}",
-                         "yes" if figures["seeds"] == len(SEEDS) and meets(figures, spec) else "no"])
+                         "yes" if complete(figures) and meets(figures, spec) else "no"])
     return out.getvalue()
 
 
 def plot(result, target):
-    """Output spectra of the chosen sizing on the first seed, plugged and unplugged, at both tones."""
+    """Output spectra of the chosen sizing on the first seed at the nominal level, plugged and unplugged, at the
+    band-edge and low tones, and plugged at the middle tone."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -648,9 +749,11 @@ def plot(result, target):
     placed = tones(spec)
     full_scale = 2.0 ** spec["bits"]
     frequencies = np.arange(POINTS // 2 + 1) * spec["rate_hz"] / POINTS
-    figure, axes = pyplot.subplots(2, 1, figsize=(8, 7), sharex=True)
-    for axis, tone in zip(axes, ("edge", "low")):
+    figure, axes = pyplot.subplots(3, 1, figsize=(8, 10), sharex=True)
+    for axis, tone in zip(axes, TONES):
         for state, colour in (("unplugged", "tab:grey"), ("plugged", "tab:blue")):
+            if f"{tone}_{state}" not in result["codes"]:
+                continue
             bins = spectrum.power(result["codes"][f"{tone}_{state}"])
             level = 10 * np.log10(np.maximum(bins, 1e-30) / (full_scale ** 2 / 2))
             axis.semilogx(frequencies[1:], level[1:], color=colour, linewidth=0.6, label=f"cC0 {state}")

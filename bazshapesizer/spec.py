@@ -12,7 +12,7 @@ NUMBERS = ("osr", "rate_hz", "band_hz")
 SECTIONS = {
     "supply_v": ("min", "nominal", "max"),
     "temperature_c": ("min", "max"),
-    "tone": ("level_dbfs", "band_edge_hz", "low_hz"),
+    "tone": ("level_dbfs", "band_edge_hz", "middle_hz", "low_hz"),
     "figures": ("sndr_db", "shaping_gain_db", "power_uw", "comparator_noise_uv", "comparator_kickback_uv",
                 "area_mm2"),
 }
@@ -124,12 +124,12 @@ def _temperature(temperature):
 def _tone(tone, band_hz):
     if tone["level_dbfs"] > 0:
         raise SpecError(f"tone.level_dbfs {tone['level_dbfs']:g} is above full scale")
-    for key in ("band_edge_hz", "low_hz"):
+    for key in ("band_edge_hz", "middle_hz", "low_hz"):
         if not 0 < tone[key] < band_hz:
             raise SpecError(f"tone.{key} {tone[key]:.10g} Hz is not between 0 and band_hz {band_hz:.10g} Hz")
-    if not tone["low_hz"] < tone["band_edge_hz"]:
-        raise SpecError(f"tone.low_hz {tone['low_hz']:.10g} Hz is not below "
-                        f"tone.band_edge_hz {tone['band_edge_hz']:.10g} Hz")
+    for lower, upper in (("low_hz", "middle_hz"), ("middle_hz", "band_edge_hz")):
+        if not tone[lower] < tone[upper]:
+            raise SpecError(f"tone.{lower} {tone[lower]:.10g} Hz is not below tone.{upper} {tone[upper]:.10g} Hz")
 
 
 def _kit(kit, pdk_root):

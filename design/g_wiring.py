@@ -31,7 +31,7 @@ FIT_CASES = GRID_CASES + EDGE_CASES
 # 8 um stays in the table but out of the fits, because the g wiring per cC0
 # unit steps up between 7 and 8 um for a reason not yet found. The reference
 # sizing is drawn too, so that its extraction stands beside the fit.
-EXTRA_CASES = ((8, 16, 48), (8, 16, 96), (3, 4, 24))
+EXTRA_CASES = ((8, 16, 48), (8, 16, 96), (3, 12, 56))
 CASES = FIT_CASES + EXTRA_CASES
 MOST_JOBS = 3
 

@@ -13,7 +13,11 @@ findings are R14 to R19, with the failing cases as the project's own runs give t
 change that drew nssar_dac and nssar_core moved the reference sizing again, to b = 4 and
 c = 24, through the search of ``size`` with the extracted core in its parasitic model. It
 changes no part of the plan and was not reviewed, and its figures stand in R14, R16 and
-R19. The comparator, nssar_comp, follows the plan too, except that its bench draws the
+R19. The plan's decision on R14, with the new tone of R22, and the finding R20 on the
+drawn core were read by one reviewer who had only the requirements, the plan and the work
+built from it. The measurement over thirteen levels and three tones that R14 and R22 ask
+for moved the reference sizing to b = 12 and c = 56. The rows R21 and R23 to R25 of that
+review concern the sampler and the SAR logic, and stand with the work that builds them. The comparator, nssar_comp, follows the plan too, except that its bench draws the
 noise with ngspice's trrandom sources in place of trnoise, which does not follow a seed on
 this machine. That change was not reviewed. Each row gives the failing case, its severity,
 the fix, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and
@@ -173,7 +177,8 @@ the part stands on the list of open items.
        load on g for both signs of the last decision, and the project's row
        comparator_kickback holds it below 100 uV at every corner. In the sign-off run of the
        commit that added nssar_comp the largest step is 7.1 uV, at ff_cold after a
-       decision with out_n high, with S4 opening 2 ns after the clock falls.
+       decision with out_n high, with S4 opening 2 ns after the clock falls. On the load of
+       b = 12 and c = 56 it is 3.4 uV, at tt.
    * - R11
      - Drawn white noise over the 408 in-band bins of 8192 points scatters the SNDR by
        about 0.22 dB, so a 0.2 dB bar fails a correct FFT in 37 % of seeds.
@@ -207,28 +212,26 @@ the part stands on the list of open items.
    * - R14
      - The shaping gain moves with the input level, because the unplugged 6-bit array is
        barely dithered and its in-band noise swings by about 2 dB as the level moves by
-       0.5 %, while the plugged array's noise stays within 1 dB. The chosen sizing reads a
-       worst-of-10 gain of 11.32 dB at -1 dBFS, 8.82 dB with the level 1 % lower and 9.56 dB
-       with it 0.5 % higher (``test_unplugged_reference_swings_with_the_level``). With the
-       level drawn within 1.5 % on each seed, ``size`` reports a worst-of-30 gain of
-       8.85 dB. The reviewer's model, which leaves out the top-plate parasitic and so
-       scales the input by 0.55 %, read 8.5 to 9.0 dB at -1 dBFS. The parasitics of the
-       extracted converter set where on this swing the sndr bench lands. The same swing
-       makes the choice of ``size`` unstable. With the drawn core's top-plate wiring in the
-       model, at 0.995 fF a DAC unit as extracted, it chooses b = 4 and c = 24. At 0.985 fF
-       it chooses b = 8 and c = 24, and at 1.038 fF, a figure that wrongly held 2.9 fF of
-       top to plate A coupling, b = 12 and c = 56. b = 4 and c = 24 reads 11.22 dB at
-       -1 dBFS, 9.38 dB with the level 1 % lower and 10.00 dB with it 0.5 % higher, and a
-       worst of 30 of 8.25 dB with the level drawn within 1.5 %, where b = 12 and c = 56
-       reads 10.10 dB.
+       0.5 %, while the plugged array's noise stays within 1 dB. Read at -1 dBFS alone, the
+       search of ``size`` chose b = 4 and c = 24, which reads a worst-of-30 gain of
+       11.06 dB at that level but 9.88 dB on the ratio of the noise powers averaged over
+       thirteen levels within 1.5 %, below the row with its margin. Its worst single level
+       reads 8.43 dB. The choice also moved between b = 4, 8 and 12 as the top-plate
+       parasitic moved by 5 %.
      - high
-     - Not mended. The search holds the rows at -1 dBFS as the plan asks, and ``size``
-       prints the gain with the level drawn within 1.5 % as a figure that gates nothing.
-       No search was run against that figure. How the gain against a tonal reference is
-       judged needs a decision in the plan, and a tighter kickback budget raises the gain
-       (R10, R16).
-     - ``test_chosen_sizing_holds_its_gain_over_the_input_level`` in tests/test_size.py,
-       a listed miss. The shaping_gain rows stay open.
+     - The gain is the ratio of the in-band noise powers of the two arrays, each averaged
+       over thirteen levels, -1 dBFS times 1 + 0.0025 k for k = -6 to 6, at the band-edge
+       tone, worst of 30 seeds. The SNDR is the lowest over the same levels and three
+       tones. ``size`` searches on these figures with its 1 dB margin and chose b = 12 and
+       c = 56, which reads 11.11 dB. The gain at the worst single level is printed and
+       gates nothing. It reads 9.60 dB, below the 10 dB row.
+     - ``test_averaged_gain_is_the_ratio_of_the_mean_powers``,
+       ``test_averaged_gain_just_past_the_margin``, the tests of two unequal levels in both
+       orders and of a missing level, and ``test_stages_drop_no_candidate_that_meets_the_rows``
+       in tests/test_size.py. ``test_unplugged_reference_swings_with_the_level`` holds the
+       swing at the new sizing (10.23, 13.06 and 11.44 dB worst of 10 at 0.99, 1 and 1.005
+       of -1 dBFS). ``test_chosen_sizing_holds_its_gain_at_every_level`` is a listed miss.
+       The shaping_gain rows stay open until the sndr bench is built.
    * - R15
      - Magic 8.3.629 segfaults in the sign-off's DRC of nssar_ns with 3 um units in 7 of 14
        runs, in the check of rule capm.11, and the drc check then ends in an error. The
@@ -236,20 +239,27 @@ the part stands on the list of open items.
        a run the result of the kit's KLayout deck is not judged either. With 4 um units it
        did not crash in 10 runs.
      - medium
-     - The drc check stands open with a reason that starts with 'tool:'. The layout's own
-       check of Magic's full rules on the flattened cell stands in, and runs Magic again
-       after a crash, three times at most. The reviewer's proposal to return to 4 um units
-       is not taken, because a larger unit to avoid a fault of the tool would take 2.5
-       times the capacitance.
-     - tests/test_layout_check.py, and the row of signoff/pending.
+     - The drc check stood open with a reason that started with 'tool:', and the layout's
+       own check of Magic's full rules on the flattened cell stood in. The reviewer's
+       proposal to return to 4 um units was not taken, because a larger unit to avoid a
+       fault of the tool would take 2.5 times the capacitance. The crash depends on the
+       drawn geometry. On the layout of b = 12 and c = 56 the sign-off's drc passed in 20 of
+       20 runs, so the row and the stand-in are removed, and ``make layout`` no longer runs
+       the own check.
+     - 20 runs of ``signoff run signoff/nssar.toml --only drc`` on that layout, and the drc
+       check of every ``signoff run``.
    * - R16
-     - The residue capacitance on g falls from 3.4 pF to 0.50 pF, so the 100 uV kickback
-       budget allows 50 aC of charge a side, where the old sizing allowed 335 aC. The
-       comparator's input devices, sized for 300 uV of noise, set that charge.
+     - The residue capacitance on g fell from 3.4 pF to 0.50 pF with b = 4 and c = 24, so
+       the 100 uV kickback budget allowed 50 aC of charge a side, where the plan's start
+       point allowed 335 aC. The comparator's input devices, sized for 300 uV of noise,
+       set that charge.
      - medium
-     - The comparator's kickback is to be budgeted as charge on the record's capacitance on
-       g, and its bench holds the step below 100 uV on the drawn design.
-     - Not built yet: the comparator and its bench.
+     - ``size`` writes the load on g during the conversion into the record with the charge
+       that the kickback row allows on it, 1347.7 fF and 134.8 aC at b = 12 and c = 56.
+       The comparator bench drives that load and holds the step below 100 uV on the drawn
+       comparator.
+     - ``test_kickback_charge_is_the_step_on_the_load`` and ``test_load_on_g_by_hand`` in
+       tests/test_record.py, and the comparator_kickback row in ``signoff run``.
    * - R17
      - The worst attenuation error of the network cell is 1.69 % against the 3 % row. The
        comparator input adds about 0.007 to the attenuation per fF, so a comparator input
@@ -269,9 +279,33 @@ the part stands on the list of open items.
      - The edge rows and the residuals of design/g_wiring.txt, from ``make g-wiring``.
    * - R19
      - S4's off-leakage discharges g while it holds the residue, about 60 ns. With the
-       residue capacitance of 0.50 pF, 1 nA moves g by 119 uV, above the kickback budget,
-       and the loop has no term for it.
+       residue capacitance of 0.50 pF at b = 4 and c = 24, 1 nA moves g by 119 uV, above
+       the kickback budget, and the loop has no term for it. At b = 12 and c = 56 the
+       residue capacitance is 1.15 pF, and 1 nA moves g by 52 uV.
      - low
      - The switch work measures S4's off-leakage at the hot corners, and the loop takes it
        as a step on the stored residue.
      - Not built yet: the switches bench.
+   * - R20
+     - ``signoff sim signoff/nssar.toml weights --samples 40`` on the drawn core failed
+       mismatch sample 27 at tt with "Timestep too small" at 1.455 us, during the carry of
+       the n side from code 7 to code 8, and then with a measure out of interval. The bench
+       integrated with the trapezoidal rule.
+     - medium
+     - The weights deck integrates with Gear's method, as the network deck does. Sample 27
+       then finishes, and its tt figures without mismatch move by less than 0.4 %.
+     - ``signoff sim signoff/nssar.toml weights --samples 60``, which on the core of
+       b = 12 and c = 56 runs every sample. Sample 27 reads a DNL of 0.0058 LSB, and the
+       largest of the 60 are a DNL of 0.0280 LSB and an INL of 0.0166 LSB, both in
+       sample 50.
+   * - R22
+     - A sampler with HD3 at -50 dBc at 60 kHz carries about -59.5 dBc at 20 kHz, so the
+       20 kHz tone reads 55.9 dB against the loop's 58.4 dB, and the band-edge tone's
+       harmonics fall out of band. sndr_db passes while a 60 kHz input reads 49.4 dB.
+     - high
+     - The SNDR is the lowest over three tones, the band edge, 60.06 kHz (bin 123 of 8192,
+       whose third harmonic lands in band) and 20 kHz. The specification names the tone
+       as middle_hz, and ``size`` runs it on every seed and level.
+     - ``size`` and ``test_sndr_is_the_lowest_tone_in_both_orders`` in tests/test_size.py.
+       The sampler's transfer at each tone is not built yet, and stands in the open items
+       of nssar_boot and the sndr rows.

@@ -279,14 +279,49 @@ the aim of 200 uV that ``size`` sized for, by less than the fit's standard error
 case at tt reads 44.09 uV in the transient against 44.16 uV from .noise, -0.2 %.
 
 The step on g after a decision with out_p high is negative and the one after out_n high is
-positive, so the step moves the residue away from the side found higher, by up to 7.1 uV.
-The record keeps both signs under ``measured`` for the loop. Half a nanosecond after the
+positive, so the step moves the residue away from the side found higher, by up to 7.1 uV on
+the load of b = 4 and c = 24, 573.6 fF.
+
+The core was then resized to b = 12 and c = 56, which raises the load on g to 1347.7 fF. On
+it, ``signoff run signoff/nssar.toml`` on the commit of the resize gives the same noise, and:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - kickback_uv, after out_p and after out_n
+     - decision_ns
+     - energy_fj
+   * - tt
+     - -1.7, 3.4
+     - 3.72
+     - 529
+   * - ss_cold
+     - -1.1, 2.4
+     - 6.45
+     - 348
+   * - ss_hot
+     - -1.5, 2.5
+     - 5.16
+     - 425
+   * - ff_cold
+     - -2.1, 3.0
+     - 2.60
+     - 648
+   * - ff_hot
+     - -1.3, 2.6
+     - 2.53
+     - 793
+
+The record keeps both signs of this run under ``measured`` for the loop. The 100 uV row
+allows 134.8 aC of charge on that load, and the largest step, 3.4 uV, is 4.6 aC. Half a nanosecond after the
 clock falls the step is still up to 345 uV (ss_hot), and after 1 ns up to 27 uV, which is why
 S4 opens 2 ns after it.
 
 The input capacitance of each side in reset is 12.74 fF at tt, 0.64 units of C0 (12.73 to
 12.99 fF over the corners), of which about 3.6 fF is wiring on g. With S4 and the wiring of
-nssar_ns on g it gives c_p of 27.3 fF, 1.38 units, which ``size`` now loops with.
+nssar_ns on g it gave c_p of 27.3 fF, 1.38 units, at b = 4 and c = 24, and gives 37.7 fF,
+1.90 units, at b = 12 and c = 56.
 
 Energy
 ~~~~~~

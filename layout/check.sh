@@ -3,11 +3,12 @@ set -u
 magicrc=$1
 cell=$2
 log=build/layout/check_$cell.log
-attempts=3
+attempts=8
 
 # Magic 8.3.629 can segfault in its DRC on arrays of MIM units, so a run that
 # crashes runs again. Only a run that finishes decides, and a crash on every
-# attempt fails the check.
+# attempt fails the check. nssar_ns at b = 12 and c = 56 crashed in 5 of 16
+# runs, so eight attempts leave about one check in ten thousand without a verdict.
 for attempt in $(seq 1 $attempts); do
     CHECK_CELL=$cell magic -dnull -noconsole -rcfile "$magicrc" layout/check.tcl < /dev/null > "$log" 2>&1
     status=$?

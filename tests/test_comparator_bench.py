@@ -167,12 +167,9 @@ def test_decisions_past_the_end_fail():
         bench.read_decisions(time, out_p, out_n, ready, 3, 14.0, 12.0, 2.0, 1.8)
 
 
-def test_load_on_g_by_hand(record):
-    # cC0 24 x 19.845 = 476.28, g lumps 2.0 + 12.6 = 14.6, plate B lumps 3.6 + 4.09 = 7.69,
-    # bC0 4 x 19.845 = 79.38 in series with 64 x 19.845 + 5.3 + 65.07 + 22.2 + 6.2 = 1368.85
-    series = 1 / (1 / 79.38 + 1 / 1368.85)
-    assert bench.load_on_g(record) == pytest.approx((476.28 + 14.6 + series + 7.69) * 1e-15, rel=1e-9)
-    assert series == pytest.approx(75.03, abs=0.01)
+def test_load_on_g_is_the_record_figure_in_farads(record):
+    assert bench.load_on_g(record) == pytest.approx(record["comparator"]["kickback"]["load_on_g_ff"] * 1e-15,
+                                                    abs=0.01e-15)
 
 
 def test_input_levels_cycle_through_the_set():

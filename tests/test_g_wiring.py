@@ -78,7 +78,7 @@ def test_schematic_without_an_array_fails(study, schematic):
 
 def test_schematic_with_a_doubled_size_fails(study, schematic):
     with pytest.raises(study.GWiringError, match="CB_p has no single MF"):
-        study.sized_schematic(schematic.replace("MF=4 ", "MF=4 MF=4 ", 1), 3, 8, 48)
+        study.sized_schematic(schematic.replace("MF=12 ", "MF=12 MF=12 ", 1), 3, 8, 48)
 
 
 def test_units_of_the_case_pass(study):

@@ -68,9 +68,9 @@ def test_a_crash_then_errors_fails(project):
 
 
 def test_a_crash_on_every_attempt_fails(project):
-    fake_magic(project, CRASH, CRASH, CRASH, CLEAN)
+    fake_magic(project, *[CRASH] * 8, CLEAN)
     result, calls, kept = check(project)
-    assert (result.returncode, calls, kept) == (2, 3, False)
+    assert (result.returncode, calls, kept) == (2, 8, False)
     assert "crashed on every attempt" in result.stderr
 
 

@@ -8,7 +8,7 @@ from bazshapesizer import record as records
 
 def test_reference_record_loads(root):
     data = records.load(root / "design" / "sizing.json")
-    assert (data["bits"], data["b"], data["c"]) == (6, 4, 24)
+    assert (data["bits"], data["b"], data["c"]) == (6, 12, 56)
 
 
 def test_parasitics_add_devices_and_wiring(record):
@@ -20,12 +20,29 @@ def test_parasitics_add_devices_and_wiring(record):
 
 def test_tcl_carries_every_switch(record):
     text = records.tcl(record)
-    assert "set b 4\n" in text and "set c 24\n" in text
+    assert "set b 12\n" in text and "set c 56\n" in text
     assert "set dac_columns 16\n" in text and text.count(" p bit5}") == 32
     for name in records.SWITCHES:
         assert f"set {name}_w " in text and f"set {name}_fingers " in text
     for name in records.COMPARATOR:
         assert f"set comparator_{name}_w " in text and f"set comparator_{name}_device sky130_fd_pr__" in text
+
+
+def test_load_on_g_by_hand():
+    # cC0 10 x 20 = 200, g 1 + 2 = 3, plate B 0.5 + 0.5 = 1, and bC0 2 x 20 = 40 in series with
+    # the DAC 4 x 20 = 80, the top plate's 1 + 4 = 5 and plate A's 1 + 1 = 2, together 87
+    data = {"bits": 2, "b": 2, "c": 10, "unit": {"c_ff": 20.0},
+            "parasitics_ff": {"devices": {"top": 1.0, "plate_a": 1.0, "plate_b": 0.5, "g": 1.0},
+                              "wiring": {"top": 4.0, "plate_a": 1.0, "plate_b": 0.5, "g": 2.0}}}
+    assert records.load_on_g_ff(data) == pytest.approx(200 + 3 + 40 * 87 / 127 + 1, rel=1e-12)
+
+
+def test_kickback_charge_is_the_step_on_the_load(record):
+    kickback = record["comparator"]["kickback"]
+    assert kickback["load_on_g_ff"] == pytest.approx(records.load_on_g_ff(record), abs=0.01)
+    # 1347.7 fF times 100 uV is 134.77 aC
+    assert kickback["charge_ac"] == pytest.approx(kickback["load_on_g_ff"] * kickback["step_uv"] * 1e-3, abs=0.01)
+    assert kickback["step_uv"] == 100
 
 
 def test_missing_file_fails(tmp_path):
@@ -57,6 +74,9 @@ def test_garbled_file_fails(tmp_path):
     lambda data: data["parasitics_ff"].update(plate_a_to_plate_b="3"),
     lambda data: data.pop("comparator"),
     lambda data: data["comparator"]["devices"].pop("input"),
+    lambda data: data["comparator"].pop("kickback"),
+    lambda data: data["comparator"]["kickback"].pop("charge_ac"),
+    lambda data: data["comparator"]["kickback"].update(load_on_g_ff="1347.7"),
     lambda data: data["comparator"]["devices"]["capacitor"].update(l_um=0),
     lambda data: data["comparator"].pop("reset_ns"),
     lambda data: data["comparator"].update(predicted={}),

@@ -1,5 +1,6 @@
 import copy
 import json
+import math
 import re
 import subprocess
 
@@ -26,8 +27,24 @@ def spec(root):
     return specs.load(root / REFERENCE)
 
 
-def figures(sndr, gain, seeds=30):
-    return {"seeds": seeds, "sndr_db": {"mean": sndr, "worst": sndr}, "gain_edge_db": {"mean": gain, "worst": gain}}
+def figures(sndr, gain, seeds=30, runs=size.RUNS):
+    return {"seeds": seeds, "runs": sorted(runs), "sndr_db": {"mean": sndr, "worst": sndr},
+            "gain_edge_db": {"mean": gain, "worst": gain}}
+
+
+def entry(noise, sndr=60.0, levels=size.LEVELS):
+    return {"levels": list(levels), "noise": [float(value) for value in noise], "sndr_db": [sndr] * len(noise)}
+
+
+def measured(unplugged, plugged, sndr=None, seeds=(0,), levels=None):
+    """Edge runs of every seed from noise powers a level, and the plugged SNDR of each tone."""
+    sndr = sndr or {"edge": 60.0}
+    levels = range(len(plugged)) if levels is None else levels
+    runs = {"edge_unplugged": {seed: entry(unplugged, levels=levels) for seed in seeds}}
+    for tone, value in sndr.items():
+        noise = plugged if tone == "edge" else [1.0] * len(plugged)
+        runs[f"{tone}_plugged"] = {seed: entry(noise, value, levels=levels) for seed in seeds}
+    return runs
 
 
 def candidate(width, b, c, unit_ff):
@@ -63,15 +80,15 @@ def test_reference_writes_its_sections(reference):
             assert term["source"], (part, node)
     assert (out / "spectrum.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     rows = (out / "candidates.csv").read_text().splitlines()
-    assert rows[0].startswith("unit_um,b,c,total_pf,seeds")
+    assert rows[0].startswith("unit_um,b,c,total_pf,stage,seeds,tones")
     chosen = (str(record["unit"]["w_um"]), str(record["b"]), str(record["c"]))
     assert tuple(next(row for row in rows if row.endswith(",yes")).split(",")[:3]) == chosen
 
 
 def test_reference_meets_the_rows_with_margin(reference, spec):
     report = (reference["out"] / "size_report.txt").read_text()
-    sndr = re.search(r"SNDR, lower of the two tones\s+(\S+)\s+(\S+)", report)
-    gain = re.search(r"shaping gain at the band edge\s+(\S+)\s+(\S+)", report)
+    sndr = re.search(r"SNDR, worst level and tone\s+(\S+)\s+(\S+)", report)
+    gain = re.search(r"shaping gain over the levels\s+(\S+)\s+(\S+)", report)
     assert float(sndr.group(2)) >= spec["figures"]["sndr_db"] + size.MARGIN_DB
     assert float(gain.group(2)) >= spec["figures"]["shaping_gain_db"] + size.MARGIN_DB
     assert "gates nothing" in report
@@ -107,13 +124,35 @@ def test_chosen_sizing_with_the_extracted_c_p(root, record, spec):
 def test_screen_draws_what_the_full_run_draws(spec):
     model = size.load_parasitics()
     item = size.design(6, 3, 19.845, 8, 48, model)
-    screened = size.evaluate(spec, 6, [item], size.SCREEN_SEEDS, runs=("edge_plugged", "edge_unplugged",
-                                                                       "low_plugged"))[0][0]
+    screened = size.evaluate(spec, 6, [item], size.SEEDS[:1], runs=size.RUNS[:2])[0][0]
     full = size.evaluate(spec, 6, [item], size.SEEDS[:3])[0][0]
     # the FFT of a larger batch may round in another order
-    assert screened["sndr_db"]["seeds"][0] == pytest.approx(full["sndr_db"]["seeds"][0], rel=1e-12)
     assert screened["gain_edge_db"]["seeds"][0] == pytest.approx(full["gain_edge_db"]["seeds"][0], rel=1e-12)
     assert full["sndr_db"]["worst"] <= screened["sndr_db"]["worst"]
+    assert full["gain_edge_db"]["worst"] <= screened["gain_edge_db"]["worst"]
+
+
+def test_stages_drop_no_candidate_that_meets_the_rows(spec):
+    # b = 12, c = 56 meets the rows and b = 8, c = 48 misses on the band edge's gain
+    model = size.load_parasitics()
+    items = [size.design(6, 3, 19.845, b, c, model) for b, c in ((12, 56), (8, 48))]
+    outcome, _ = size.staged(spec, items)
+    full = size.evaluate(spec, 6, items, size.SEEDS)[0]
+    for (result, stage, met), whole in zip(outcome, full):
+        assert met is size.meets(whole, spec)
+        if met:
+            assert stage == len(size.STAGES) - 1
+            assert result["gain_edge_db"]["worst"] == pytest.approx(whole["gain_edge_db"]["worst"], rel=1e-12)
+            assert result["sndr_db"]["worst"] == pytest.approx(whole["sndr_db"]["worst"], rel=1e-12)
+        assert result["gain_edge_db"]["worst"] >= whole["gain_edge_db"]["worst"] - 1e-12
+        assert result["sndr_db"]["worst"] >= whole["sndr_db"]["worst"] - 1e-12
+    assert [met for _, _, met in outcome] == [True, False]
+
+
+def test_stages_only_widen_the_seeds_and_runs():
+    for (seeds, runs), (later_seeds, later_runs) in zip(size.STAGES, size.STAGES[1:]):
+        assert set(seeds) <= set(later_seeds) and set(runs) <= set(later_runs)
+    assert size.STAGES[-1] == (size.SEEDS, size.RUNS)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -140,9 +179,9 @@ def test_meets_the_rows_with_margin(spec, sndr, gain, expected):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_best_candidate_is_the_nearest_miss(spec, order):
-    near = (candidate(3, 8, 48, 19.845), figures(54.5, 10.9))
-    far = (candidate(2, 8, 40, 9.245), figures(50.0, 11.5))
-    assert size.best_candidate([near, far][::order], [], spec) is near
+    near = (candidate(3, 8, 48, 19.845), figures(54.5, 10.9), 3, {})
+    far = (candidate(2, 8, 40, 9.245), figures(50.0, 11.5), 3, {})
+    assert size.best_candidate([near, far][::order], [], spec) == near[:2]
 
 
 def test_candidates_run_least_total_first():
@@ -250,8 +289,8 @@ def test_missing_parasitic_model_fails(tmp_path):
 def test_core_wiring_scales_with_the_array(record):
     # the DAC part of the top plate grows with the 2^N units of a side, plate A's part does not
     model = size.load_parasitics()
-    four = size.parasitics_ff(model, 4, 3, 4, 24)
-    six = size.parasitics_ff(model, 6, 3, 4, 24)
+    four = size.parasitics_ff(model, 4, 3, record["b"], record["c"])
+    six = size.parasitics_ff(model, 6, 3, record["b"], record["c"])
     per_unit = model["core"]["top"]["per_unit_ff"]
     assert six["top"]["wiring"] - four["top"]["wiring"] == pytest.approx(per_unit * (64 - 16))
     assert six["plate_a"]["wiring"] == pytest.approx(four["plate_a"]["wiring"])
@@ -305,24 +344,86 @@ def test_headroom_ladder_ends_where_a_row_is_missed(spec, record, sndr, gain, he
     assert room["missed_ff"] == (None if missed is None else pytest.approx(missed * c_p))
 
 
-def test_level_spread_scales_each_seed_within_its_bounds():
+def test_levels_span_plus_and_minus_one_and_a_half_percent():
+    assert len(size.LEVELS) == 13
+    assert size.LEVELS[0] == pytest.approx(0.985) and size.LEVELS[-1] == pytest.approx(1.015)
+    assert size.LEVELS[6] == 1.0
     nominal = size.stimulus(1.0, 393 * 4e6 / 8192, 4e6, 7)
     assert abs(nominal).max() == pytest.approx(1.0, abs=1e-4)
-    scales = [abs(size.stimulus(1.0, 393 * 4e6 / 8192, 4e6, seed, 0.015)).max() for seed in range(30)]
-    assert all(0.985 - 1e-4 <= scale <= 1.015 + 1e-4 for scale in scales)
-    assert max(scales) - min(scales) > 0.01
-    spread = size.stimulus(1.0, 393 * 4e6 / 8192, 4e6, 7, 0.015)
-    assert spread == pytest.approx(nominal * (abs(spread).max() / abs(nominal).max()), abs=1e-3)
+    assert size.stimulus(1.0, 393 * 4e6 / 8192, 4e6, 7, 0.985) == pytest.approx(0.985 * nominal, rel=1e-12)
 
 
-@pytest.mark.xfail(strict=True, reason="the unplugged 6-bit array is barely dithered, and its in-band noise moves by "
-                                       "1 to 2 dB when the level moves by 1 %, so with the level drawn within 1.5 % "
-                                       "the chosen sizing's worst-of-30 gain falls below the row")
-def test_chosen_sizing_holds_its_gain_over_the_input_level(reference, spec):
+def test_averaged_gain_is_the_ratio_of_the_mean_powers():
+    # the mean of the powers gives 10 log10(505) = 27.03 dB where the mean of the decibels gives 20 dB
+    assert size.averaged_gain_db([10.0, 1000.0], [1.0, 1.0]) == pytest.approx(27.0329, abs=1e-4)
+    result = size.summary(measured([10.0, 1000.0], [1.0, 1.0]), levels=range(2))
+    assert result["gain_edge_db"]["worst"] == pytest.approx(27.0329, abs=1e-4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_two_unequal_levels_in_both_orders(order):
+    unplugged, plugged = [40.0, 1000.0][::order], [2.0, 4.0][::order]
+    result = size.summary(measured(unplugged, plugged), levels=range(2))
+    assert result["gain_edge_db"]["worst"] == pytest.approx(10 * math.log10(1040 / 6), abs=1e-9)
+    assert result["level_gain_edge_db"]["worst"] == pytest.approx(10 * math.log10(20), abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sndr_is_the_lowest_tone_in_both_orders(order):
+    tones = dict([("edge", 58.0), ("low", 57.5)][::order])
+    result = size.summary(measured([10.0, 10.0], [1.0, 1.0], sndr=tones), levels=range(2))
+    assert result["sndr_db"]["worst"] == 57.5 and result["sndr_db"]["tone"] == "low"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_seed_of_two_in_both_orders(order):
+    runs = measured([100.0, 100.0], [1.0, 1.0], seeds=(0, 1))
+    seeds = [0, 1][::order]
+    runs["edge_unplugged"][seeds[0]] = entry([10.0, 10.0], levels=range(2))
+    result = size.summary(runs, levels=range(2))
+    assert result["gain_edge_db"]["worst"] == pytest.approx(10.0)
+    assert result["gain_edge_db"]["mean"] == pytest.approx(15.0)
+
+
+def test_a_missing_level_fails():
+    runs = measured([10.0] * 13, [1.0] * 13, levels=size.LEVELS)
+    assert size.summary(runs)["gain_edge_db"]["worst"] == pytest.approx(10.0)
+    runs["edge_unplugged"][0] = entry([10.0] * 12, levels=size.LEVELS[:-1])
+    with pytest.raises(size.SizeError, match="levels"):
+        size.summary(runs)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda runs: runs["edge_plugged"][0]["noise"].__setitem__(1, math.nan),
+    lambda runs: runs["edge_plugged"][0]["noise"].__setitem__(0, 0.0),
+    lambda runs: runs["edge_plugged"][0]["sndr_db"].pop(),
+    lambda runs: runs["edge_unplugged"].update({1: runs["edge_unplugged"][0]}),
+    lambda runs: runs.pop("edge_plugged"),
+])
+def test_a_garbled_measurement_fails(garble):
+    runs = measured([10.0, 10.0], [1.0, 1.0])
+    garble(runs)
+    with pytest.raises(size.SizeError):
+        size.summary(runs, levels=range(2))
+
+
+@pytest.mark.parametrize("gain, expected", [(11.0 + 1e-9, True), (11.0 - 1e-9, False)])
+def test_averaged_gain_just_past_the_margin(spec, gain, expected):
+    # levels at one and three times a mean power that sits the gain above the plugged array's
+    mean = 10 ** (gain / 10)
+    result = size.summary(measured([0.5 * mean, 1.5 * mean], [1.0, 1.0]), levels=range(2))
+    assert result["gain_edge_db"]["worst"] == pytest.approx(gain, abs=1e-9)
+    assert size.meets(result, spec) is expected
+
+
+@pytest.mark.xfail(strict=True, reason="the unplugged 6-bit array is barely dithered, and at the worst single one "
+                                       "of the thirteen levels the chosen sizing's worst-of-30 gain reads 9.60 dB, "
+                                       "below the 10 dB row, where the gain over the levels reads 11.11 dB")
+def test_chosen_sizing_holds_its_gain_at_every_level(reference, spec):
     report = (reference["out"] / "size_report.txt").read_text()
-    gain = re.search(r"shaping gain, level within 1.5 %\s+(\S+)\s+(\S+)", report)
-    print(f"\nworst-of-30 shaping gain with the level within 1.5 %: {gain.group(2)} dB, mean {gain.group(1)} dB")
-    assert float(gain.group(2)) >= spec["figures"]["shaping_gain_db"] + size.MARGIN_DB
+    gain = re.search(r"gain at the worst single level\s+(\S+)\s+(\S+)", report)
+    print(f"\nworst-of-30 shaping gain at the worst single level: {gain.group(2)} dB, mean {gain.group(1)} dB")
+    assert float(gain.group(2)) >= spec["figures"]["shaping_gain_db"]
 
 
 def test_unplugged_reference_swings_with_the_level(record, spec):

@@ -16,8 +16,8 @@ C {devices/ipin.sym} -300 280 0 0 {name=p8 lab=s3_b}
 C {devices/ipin.sym} -300 320 0 0 {name=p9 lab=s4}
 C {devices/iopin.sym} -300 360 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -300 400 0 0 {name=p11 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CB_p model=cap_mim_m3_1 W=3 L=3 MF=4 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=CC_p model=cap_mim_m3_1 W=3 L=3 MF=24 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CB_p model=cap_mim_m3_1 W=3 L=3 MF=12 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=CC_p model=cap_mim_m3_1 W=3 L=3 MF=56 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=S1_p
 W=1
 L=0.15
@@ -88,8 +88,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CB_n model=cap_mim_m3_1 W=3 L=3 MF=4 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CC_n model=cap_mim_m3_1 W=3 L=3 MF=24 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CB_n model=cap_mim_m3_1 W=3 L=3 MF=12 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CC_n model=cap_mim_m3_1 W=3 L=3 MF=56 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=S1_n
 W=1
 L=0.15

@@ -215,16 +215,8 @@ def read_decisions(time, out_p, out_n, ready, count, period, evaluate, delay, vd
 
 
 def load_on_g(record):
-    """Capacitance on each g during the conversion, from the record, in F.
-
-    g holds cC0, the S4 and wiring parasitics, and bC0 in series with the DAC top plate,
-    whose bottom plates sit at a supply rail.
-    """
-    unit = record["unit"]["c_ff"]
-    lumps = records.parasitics_ff(record)
-    top = 2 ** record["bits"] * unit + lumps["top"] + lumps["plate_a"]
-    series = 1.0 / (1.0 / (record["b"] * unit) + 1.0 / top)
-    return (record["c"] * unit + lumps["g"] + series + lumps["plate_b"]) * 1e-15
+    """Capacitance on each g during the conversion, from the record, in F."""
+    return records.load_on_g_ff(record) * 1e-15
 
 
 def kickback_plan(vdd, reset_ns):

@@ -40,19 +40,18 @@ signoff/nssar.limits.toml, a locked copy that is never edited here.
 
 | cell | contents | state |
 |---|---|---|
-| nssar_ns | bC0, cC0 and the switches S1 to S4 of both sides, g shielded, with units of 3 um, b = 12 and c = 56 | drawn; its own DRC check, LVS and extraction pass |
-| nssar_dac | both binary DACs of 64 units a side in one common-centroid array of 3 um units, in a ring of dummy units | drawn; its own DRC check, LVS and extraction pass |
-| nssar_core | nssar_dac joined to nssar_ns, the capacitor core | drawn; its own DRC check, LVS and extraction pass, and the network and weights benches run on it |
-| nssar_comp | the comparator, a StrongARM latch with a PMOS input pair, in an n-well ring and a substrate ring | drawn; its own DRC check, the guard ring check, LVS and extraction pass, and the comparator bench runs on it |
+| nssar_ns | bC0, cC0 and the switches S1 to S4 of both sides, g shielded, with units of 3 um, b = 12 and c = 56 | drawn; DRC, LVS and extraction pass |
+| nssar_dac | both binary DACs of 64 units a side in one common-centroid array of 3 um units, in a ring of dummy units | drawn; DRC, LVS and extraction pass |
+| nssar_core | nssar_dac joined to nssar_ns, the capacitor core | drawn; DRC, LVS and extraction pass, and the network and weights benches run on it |
+| nssar_comp | the comparator, a StrongARM latch with a PMOS input pair, in an n-well ring and a substrate ring | drawn; DRC, the guard ring check, LVS and extraction pass, and the comparator bench runs on it |
 
 The sizing record design/sizing.json holds every value that the generators read. Its
 sources are given in design/sizing.rst. Its unit, b, c and parasitic estimates are those
 that `bazshapesizer size specs/audio_band_4ms.yaml` chooses, and a test holds them equal.
 
-The drc check of the sign-off stands open with a reason that starts with 'tool:'. Magic
-segfaults now and then in its DRC of these cells with 3 um units, and a run that crashes
-gives no verdict. The layout's own check of Magic's full rules, layout/check.sh, stands in
-and runs Magic again after a crash (layout/README.md).
+The sign-off's drc check judges every drawn cell. Its Magic run crashed on an earlier
+layout with b = 8 and c = 48 in 7 of 14 runs. On the present layout 20 of 20 runs of
+`signoff run signoff/nssar.toml --only drc` passed without a crash (layout/README.md).
 
 | path | contents |
 |---|---|
@@ -83,18 +82,18 @@ the sizing record, the prediction from the extracted wiring, and the worst error
 | zero_error | largest absolute difference between the fitted and the predicted zero |
 | attenuation_error_pct | largest difference between the fitted and the predicted attenuation, in percent |
 
-`signoff sim signoff/nssar.toml network --corner C`, on the extracted core of the commit
-that added nssar_dac and nssar_core, reads at tt:
+`signoff run signoff/nssar.toml`, on the extracted core of the commit that resized it to
+b = 12 and c = 56, reads at tt:
 
 | value | zero | attenuation |
 |---|---|---|
-| predicted from the sizing record | 0.8525 | 7.613 |
-| predicted from the extracted wiring, p and n | 0.8525, 0.8525 | 7.612, 7.612 |
-| measured, full scale, p and n | 0.8532, 0.8534 | 7.634, 7.659 |
-| measured, top at mid-supply, p and n | 0.8506, 0.8506 | 7.686, 7.689 |
+| predicted from the sizing record | 0.8411 | 6.706 |
+| predicted from the extracted wiring, p and n | 0.8411, 0.8411 | 6.706, 6.707 |
+| measured, full scale, p and n | 0.8431, 0.8436 | 6.713, 6.732 |
+| measured, top at mid-supply, p and n | 0.8403, 0.8403 | 6.760, 6.761 |
 
-Over the five corners the worst zero error is 0.0040 and the worst attenuation error is
-1.67 %, both at ff_cold. The prediction adds the plate A to plate B coupling of the record
+Over the five corners the worst zero error is 0.0026, at ff_hot, and the worst attenuation
+error is 1.41 %, at ff_cold. The prediction adds the plate A to plate B coupling of the record
 to b, since it lies across bC0. The deck integrates with Gear's method, because the
 trapezoidal rule stalled on the opening of S4 at two corners.
 
@@ -119,20 +118,20 @@ of the n side in one of 60 mismatch samples at tt.
 | dnl_lsb, inl_lsb | largest magnitude of the DNL and of the end-point INL, in LSB |
 | zero_p, attenuation_p and those of n | the network of each side |
 
-`signoff sim signoff/nssar.toml weights` on the same extracted core reads:
+The same run reads:
 
 | corner | largest weight error (%) | DNL (LSB) | INL (LSB) | zero, p | attenuation, p |
 |---|---|---|---|---|---|
-| tt | 0.37 | +0.0056 at code 32 | -0.0060 at code 28 | 0.8507 | 7.689 |
-| ss_cold | 0.29 | +0.0069 at code 32 | -0.0057 at code 14 | 0.8525 | 7.642 |
-| ss_hot | 0.31 | -0.0041 at code 8 | -0.0044 at code 28 | 0.8525 | 7.652 |
-| ff_cold | 0.45 | -0.0063 at code 8 | -0.0069 at code 28 | 0.8487 | 7.735 |
-| ff_hot | 0.33 | -0.0040 at code 8 | +0.0034 at code 19 | 0.8531 | 7.643 |
+| tt | 0.38 | -0.0050 at code 8 | -0.0044 at code 28 | 0.8403 | 6.763 |
+| ss_cold | 0.29 | +0.0059 at code 32 | -0.0051 at code 30 | 0.8413 | 6.728 |
+| ss_hot | 0.31 | -0.0040 at code 8 | -0.0033 at code 28 | 0.8412 | 6.736 |
+| ff_cold | 0.46 | -0.0061 at code 8 | +0.0043 at code 3 | 0.8393 | 6.798 |
+| ff_hot | 0.33 | -0.0044 at code 32 | +0.0037 at code 19 | 0.8415 | 6.737 |
 
-The largest weight error is that of the p side's LSB at every corner, which carries 0.1 fF
-more coupling from its bottom plate to its top plate line than the mean unit. At tt the
-weights of bit5 to bit0 read 31.987, 16.001, 7.997, 3.999, 2.000 and 1.004 on the p side
-and 32.018, 15.995, 7.998, 3.999, 2.001 and 1.002 on the n side. The project's own rows
+The largest weight error is that of the p side's LSB at every corner, which carries more
+coupling from its bottom plate to its top plate line than the mean unit. At tt the
+weights of bit5 to bit0 read 31.985, 16.002, 7.997, 3.999, 2.000 and 1.004 on the p side
+and 32.017, 15.996, 7.998, 3.999, 2.001 and 1.002 on the n side. The project's own rows
 dac_dnl and dac_inl hold both figures below 0.5 LSB. With `--samples 2` the two mismatch
 samples at tt read different weights, for example bit5_p of 31.983 and 31.985 units.
 
@@ -157,9 +156,9 @@ the bench and the noise model of `size`.
 | kickback_uv | comparator_kickback, the project's own |
 | decision_ns | comparator_decision, the project's own |
 
-In `signoff run signoff/nssar.toml` on the commit that added the cell, the noise reads 112.5
-to 205.6 uV over the five corners, at most 7.3 % from the prediction, the step on g at most
-7.1 uV and the decision at ss_cold 6.51 ns. The bench `guard_ring` runs the project's own
+In `signoff run signoff/nssar.toml` on the commit that resized the core to b = 12 and
+c = 56, the noise reads 112.5 to 205.6 uV over the five corners, at most 7.3 % from the
+prediction, the step on g at most 3.4 uV and the decision at ss_cold 6.45 ns. The bench `guard_ring` runs the project's own
 check of the comparator's guard rings (layout/README.md), which the row guard_ring holds at
 no break.
 
@@ -192,7 +191,7 @@ The specification is a YAML file:
 | `band_hz` | 200.0e+3 | signal band, equal to rate_hz / 2 / osr |
 | `supply_v` | min 1.62, nominal 1.8, max 1.98 | supply and reference range in V |
 | `temperature_c` | min -40, max 125 | temperature range |
-| `tone` | level_dbfs -1, band_edge_hz 191.47e+3, low_hz 20.0e+3 | test tones and their level |
+| `tone` | level_dbfs -1, band_edge_hz 191.47e+3, middle_hz 60.06e+3, low_hz 20.0e+3 | test tones and their level |
 | `figures` | sndr_db 54, shaping_gain_db 10, power_uw 80, comparator_noise_uv 300, comparator_kickback_uv 100, area_mm2 0.12 | what the converter must meet |
 
 PyYAML reads an exponent without a sign, as in `4.0e6`, as a string, so the file writes
@@ -225,7 +224,8 @@ unplugged array is the same loop with cC0 removed and its parasitic left on g.
 bazshapesizer.spectrum places a tone on the nearest bin with an odd index prime to the
 record length, takes the FFT with no window, and sums the noise and distortion over the
 bins below the band edge, DC and the signal bin excluded. At 8192 points and 4 MS/s,
-191.47 kHz becomes 191.89 kHz on bin 393 and 20 kHz becomes 20.02 kHz on bin 41. A
+191.47 kHz becomes 191.89 kHz on bin 393, 60.06 kHz becomes 60.059 kHz on bin 123 and 20 kHz becomes
+20.02 kHz on bin 41. A
 frequency that is not on such a bin is refused.
 
 #### Search
@@ -237,18 +237,24 @@ supply for the signal, the highest temperature for kT/C, the comparator noise an
 at their figures (the kickback away from the side that the last decision found higher,
 which costs more gain of the two senses), and no offset.
 
+Every figure runs at thirteen input levels, -1 dBFS times 1 + 0.0025 k for k = -6 to 6,
+because the unplugged 6-bit array is barely dithered and its in-band noise swings by about
+2 dB as the level moves by 0.5 %.
+
 | figure | taken as |
 |---|---|
-| SNDR | the lower of the band-edge tone and the low tone, on each seed |
-| shaping gain | in-band noise of the unplugged array over that of the plugged array, same seed, at the band-edge tone |
-| shaping gain at the low tone | printed, gates nothing |
-| shaping gain with the level drawn within 1.5 % on each seed | printed for the chosen sizing, gates nothing |
+| SNDR | the lowest over the levels and three tones, the band edge, 60.06 kHz (whose third harmonic lands in band) and 20.02 kHz, on each seed |
+| shaping gain | the unplugged array's in-band noise power over the plugged array's, each averaged over the levels, at the band-edge tone, same seed |
+| gain at the worst single level | the lowest ratio of any one level at the band edge, printed, gates nothing |
+| gain at the low tone | the level-averaged ratio at 20.02 kHz, printed, gates nothing |
 
 A candidate meets the figures when its worst of 30 seeds clears both the SNDR and the
 shaping gain by 1 dB. `size` walks the candidates from the least total capacitance a side,
-C0 (2^N + b + c), up. Each block runs on the first seed alone, and only a candidate that
-meets the figures there runs all 30, since the worst of 30 is never above the first. The
-first candidate to meet the figures on all seeds is chosen.
+C0 (2^N + b + c), up, a block of 96 at a time, through four stages: the band edge plugged
+and unplugged on the first seed, on the first six seeds, on all 30, and then the other two
+tones on all 30. Every figure is a worst over the seeds, tones and levels run so far, so a
+later stage can only lower it, and a candidate is dropped at the first stage that it misses.
+The first candidate to meet the figures after the last stage is chosen.
 
 The parasitic model holds each node's capacitance in fF, not in units of C0. Its device
 parts are bazshapesizer/devices.yaml, with the input capacitance of the extracted
@@ -258,15 +264,16 @@ that grows with the cC0 block, whose straps stay on g when cC0 is unplugged. The
 capacitance of each width is measured in ngspice at tt.
 
 `size` also reports the c_p headroom: it adds capacitance to g in steps of an eighth of
-c_p and gives the largest addition at which every seed still meets both rows without the
-margin.
+c_p, runs each step through the same stages without the margin, and gives the largest
+addition at which every seed still meets both rows. The walk stops at the first step that
+misses.
 
 | file | contents |
 |---|---|
-| sizing.json | spec name, bits, unit, b, c, the parasitic estimates with the model and its sources, the timing, the comparator's devices and predicted figures at the five corners, and the list of sections not sized yet |
-| size_report.txt | conditions, search, chosen sizing, its figures and c_p headroom, the comparator's search and predictions, and the candidates that ran on all seeds |
-| candidates.csv | every candidate that ran, with its seeds and figures |
-| spectrum.png | output spectra of the chosen sizing on the first seed, plugged and unplugged, at both tones |
+| sizing.json | spec name, bits, unit, b, c, the parasitic estimates with the model and its sources, the timing, the comparator's devices, the load on g with the kickback charge it allows, the predicted comparator figures at the five corners, and the list of sections not sized yet |
+| size_report.txt | conditions, search, chosen sizing, its figures and c_p headroom, the comparator's search and predictions, and the candidates that ran every stage |
+| candidates.csv | every candidate that ran, with the stage it ended at, its seeds, tones and figures |
+| spectrum.png | output spectra of the chosen sizing on the first seed at -1 dBFS, plugged at the three tones and unplugged at the band edge and 20.02 kHz |
 
 | exit status | meaning |
 |---|---|
@@ -274,26 +281,26 @@ margin.
 | 1 | no candidate meets the figures (the message gives the nearest), or a run failed |
 | 2 | the specification or an argument is refused |
 
-On the reference specification it chooses 3 um units of 19.845 fF, b = 4 and c = 24,
-1.826 pF a side, with c_p of 27.3 fF (1.38 units). Its worst of 30 seeds reads an SNDR of
-59.69 dB and a shaping gain of 11.06 dB, and the gain at 20 kHz reads 7.93 dB. Every seed
-still meets both rows with c_p grown by 10.3 fF. With the level drawn within 1.5 % on each
-seed the worst gain reads 8.28 dB, below the row, because the unplugged array's in-band
-noise swings with the level (design review, case R14). The comparator gets an integration
-capacitor of 2.5 by 2 um and a tail of 1 by 0.5 um, and the model predicts 114.2 to 192.2 uV
-over the five corners. The plan's start point, 4 um units with b = 16 and c = 96, holds
-6.06 pF a side. These figures are from
-`bazshapesizer size specs/audio_band_4ms.yaml --out build/nssar` on the commit that added
-nssar_comp, whose parasitic model holds the drawn core's top-plate wiring of 63.7 fF a side
-and the extracted comparator's input of 12.74 fF. Before the DAC was drawn the search chose
-b = 8 and c = 48. The choice moves between candidates whose figures lie within a few tenths
-of a dB of the margin, so a change of 1 % in one parasitic can move it (R14). A run of the
-search with the comparator's input at 9.7 fF, its value in the schematic, chose c = 16.
+On the reference specification it chooses 3 um units of 19.845 fF, b = 12 and c = 56,
+2.620 pF a side, with c_p of 37.7 fF (1.90 units). Its worst of 30 seeds reads an SNDR of
+58.41 dB, at 20.02 kHz, and a shaping gain of 11.11 dB over the levels. The gain at the
+worst single level reads 9.60 dB, below the row, and the gain at 20.02 kHz 9.62 dB. Every
+seed still meets both rows with c_p grown by 33.0 fF. The load on each g during the
+conversion is 1347.7 fF, so the 100 uV kickback row allows 134.8 aC of charge. The
+comparator gets an integration capacitor of 2.5 by 2 um and a tail of 1 by 0.5 um, and the
+model predicts 114.2 to 192.2 uV over the five corners. The plan's start point, 4 um units
+with b = 16 and c = 96, holds 3.49 pF a side at 3 um and 6.06 pF at 4 um. These figures are
+from `bazshapesizer size specs/audio_band_4ms.yaml --out build/nssar` on the commit that
+took the figures over thirteen levels and three tones. Read at -1 dBFS alone, as before that
+commit, the search chose b = 4 and c = 24, which reads 9.88 dB on the level-averaged gain.
 
-`make size-benchmark` times `size` on the reference specification, best of three, and one
-loop run of 30 seeds on 8192 points with its FFT, best of five, both on one core with one
-BLAS thread. In its run on an idle machine of eight cores, on the commit that added the
-command, `size` took 24.6 seconds and the loop run 0.39 seconds.
+`make size-benchmark` times `size` on the reference specification once, and the loop runs
+of one sizing, 30 seeds at thirteen levels of four runs each on 8192 points with their FFT,
+best of three, both on one core with one BLAS thread. In its run on the commit that took
+the figures over thirteen levels and three tones, on a machine of eight cores with other
+work on the remaining cores, `size` took 110 seconds and the loop runs 2.3 seconds, and the
+whole target 118 seconds. Of the time of `size`, about 60 seconds are the comparator's
+ngspice runs. On the commit that added the command, `size` took 24.6 seconds.
 
 ### ntf
 

@@ -2,9 +2,9 @@
 
 Four cells are drawn. nssar_ns holds the noise-shaping network, nssar_dac holds both binary DACs, nssar_core joins the two into the capacitor core of the converter, and nssar_comp is the comparator.
 
-`make layout` runs `nssar_ns.tcl` in Magic, then `nssar_core.tcl`, which draws nssar_dac and joins it to nssar_ns as drawn, and `nssar_comp.tcl`. The scripts read the sizes and the DAC placement from `build/layout/sizing.tcl`, which `bazshapesizer record` writes from the sizing record. They draw every device with the kit's generators and write each cell's GDS to `build/layout` with the `.mag` files beside it. A script exits with status 1 when a size cannot be drawn. `check.sh` then runs `check.tcl` in Magic on each cell, which checks the flattened cell against Magic's full DRC rules, and removes the GDS when Magic finds an error.
+`make layout` runs `nssar_ns.tcl` in Magic, then `nssar_core.tcl`, which draws nssar_dac and joins it to nssar_ns as drawn, and `nssar_comp.tcl`. The scripts read the sizes and the DAC placement from `build/layout/sizing.tcl`, which `bazshapesizer record` writes from the sizing record. They draw every device with the kit's generators and write each cell's GDS to `build/layout` with the `.mag` files beside it. A script exits with status 1 when a size cannot be drawn. The sign-off's drc check judges the cells that `make layout` writes.
 
-Magic 8.3.629 segfaults now and then in its DRC of arrays of 3 um MIM units, in the check of rule capm.11. `check.sh` therefore runs Magic again after a crash, three times at most. Only a run that finishes decides, and a crash on every attempt fails the check with status 2.
+Magic 8.3.629 segfaults now and then in its DRC of arrays of 3 um MIM units, in the check of rule capm.11. In the crashes seen under gdb, the check of the outer met3 edge of nssar_ns's vss ring searched an area whose top edge was left unset. On the layout of b = 12 and c = 56, the sign-off's Magic run, which reads the GDS of all cells, passed in 20 of 20 runs of `signoff run signoff/nssar.toml --only drc` and in 30 more runs of its script, while a check of nssar_ns loaded from Magic's own cells crashed in 5 of 16 runs. `make g-wiring` still checks each drawn copy of its study with `check.sh`, which runs `check.tcl` on the flattened cell and runs Magic again after a crash, eight times at most. Only a run that finishes decides, and a crash on every attempt fails that check with status 2.
 
 | file | contents |
 | --- | --- |
@@ -13,7 +13,7 @@ Magic 8.3.629 segfaults now and then in its DRC of arrays of 3 um MIM units, in 
 | `nssar_core.tcl` | nssar_dac joined to nssar_ns, with the clock, vdd and vss routes |
 | `nssar_comp.tcl` | the comparator, its cross-quad input pair and its guard rings |
 | `guard_ring.py` | the project's own check of the comparator's guard rings, in KLayout |
-| `check.tcl`, `check.sh` | the DRC check of a flattened cell, run again when Magic crashes |
+| `check.tcl`, `check.sh` | the DRC check of a flattened cell that `make g-wiring` runs on each drawn copy, run again when Magic crashes |
 | `capacitors.tcl` | the MIM unit and the column-pair arrays |
 | `draw.tcl` | drawing in um, mirroring, contacts and the transistor cells |
 
@@ -25,7 +25,7 @@ The cell holds both sides of the noise-shaping network. The p side is drawn on t
 
 Each unit is the generator's `cap_mim_m3_1` of `unit_w` by `unit_l`. Magic counts met4 over met3 as wiring even where the top plate lies between them, so the generator's full top plate contact would put about 1.6 fF per unit on the top plate net. The unit therefore keeps only one via square of top plate contact at its west edge and drops the generator's bottom plate contact.
 
-Units stand in column pairs. A met4 line runs down the gap inside each pair, and each unit reaches it with a short stub from its contact. The lines join in a bar, at the top of cC0 and at the bottom of bC0. The bottom plates join in met3 down each column, across the narrow gap between pairs and in a bar at the other end. cC0 stands in 8 columns and bC0 in 4, each with as many rows as the record's c and b fill, so c must be a multiple of 8 and b of 4. For the reference sizing cC0 is 8 columns by 3 rows and bC0 is 4 by 1.
+Units stand in column pairs. A met4 line runs down the gap inside each pair, and each unit reaches it with a short stub from its contact. The lines join in a bar, at the top of cC0 and at the bottom of bC0. The bottom plates join in met3 down each column, across the narrow gap between pairs and in a bar at the other end. cC0 stands in 8 columns and bC0 in 4, each with as many rows as the record's c and b fill, so c must be a multiple of 8 and b of 4. For the reference sizing cC0 is 8 columns by 7 rows and bC0 is 4 by 3.
 
 ### Shield
 
@@ -191,11 +191,11 @@ The sides of a loop are four bounding-box strips, so a ring of more than four si
 
 ## Sizes
 
-For the reference sizing, `signoff run signoff/nssar.toml` gives these bounding boxes, on the commit that added nssar_dac and nssar_core for the first three and on the commit that added nssar_comp for the last.
+For the reference sizing, `signoff run signoff/nssar.toml` on the commit that resized the core to b = 12 and c = 56 gives these bounding boxes.
 
 | cell | width (um) | height (um) | area (um2) |
 | --- | --- | --- | --- |
-| nssar_ns | 86.2 | 29.7 | 2558 |
+| nssar_ns | 86.2 | 46.5 | 4005 |
 | nssar_dac | 87.6 | 65.3 | 5721 |
-| nssar_core | 90.1 | 102.6 | 9243 |
+| nssar_core | 90.1 | 119.4 | 10755 |
 | nssar_comp | 15.7 | 14.0 | 219 |
