@@ -455,7 +455,8 @@ def headroom(spec, item, steps=16, most=2.0, stages=STAGES):
     for extra in rungs:
         units = dict(item["units"])
         units["g"] += extra / item["unit_ff"]
-        (result, _, met), = staged(spec, [dict(item, units=units)], margin=0.0, stages=stages)[0]
+        outcome, _ = staged(spec, [dict(item, units=units)], margin=0.0, stages=stages)
+        result, _, met = outcome[0]
         ladder.append((extra, result["sndr_db"]["worst"], result["gain_edge_db"]["worst"]))
         if not met:
             missed = extra
