@@ -447,7 +447,7 @@ def headroom(spec, item, steps=16, most=2.0, stages=STAGES):
     The ladder adds 0 to most times the candidate's own c_p in equal steps. Each rung runs
     through the stages without the search margin, and the walk stops at the first rung that
     misses. Gives the last rung that met the rows and the first that missed, or None when every
-    rung meets them.
+    rung meets them, and each rung run with the stage it ended at and its worst figures there.
     """
     c_p = c_p_ff(item)
     rungs = [c_p * most * i / steps for i in range(steps + 1)]
@@ -456,8 +456,8 @@ def headroom(spec, item, steps=16, most=2.0, stages=STAGES):
         units = dict(item["units"])
         units["g"] += extra / item["unit_ff"]
         outcome, _ = staged(spec, [dict(item, units=units)], margin=0.0, stages=stages)
-        result, _, met = outcome[0]
-        ladder.append((extra, result["sndr_db"]["worst"], result["gain_edge_db"]["worst"]))
+        result, stage, met = outcome[0]
+        ladder.append((extra, stage, result["sndr_db"]["worst"], result["gain_edge_db"]["worst"]))
         if not met:
             missed = extra
             break
@@ -657,7 +657,8 @@ def report(result):
               f"  kickback {abs(where['kickback_v']) * 1e6:g} uV on the stored residue, away from the side "
               f"that the last decision found higher",
               f"  tones {placed['edge'] / 1e3:.2f}, {placed['middle'] / 1e3:.2f} and {placed['low'] / 1e3:.2f} kHz, "
-              f"{len(LEVELS)} levels from {LEVELS[0]:g} to {LEVELS[-1]:g} times {spec['tone']['level_dbfs']:g} dBFS, "
+              f"{len(LEVELS)} levels from {LEVELS[0]:g} to {LEVELS[-1]:g} times the amplitude of "
+              f"{spec['tone']['level_dbfs']:g} dBFS, "
               f"{POINTS} points, seeds {SEEDS[0]} to {SEEDS[-1]}",
               f"  rows SNDR {figures['sndr_db']:g} dB and shaping gain {figures['shaping_gain_db']:g} dB, "
               f"each with a margin of {MARGIN_DB:g} dB on the worst seed", ""]

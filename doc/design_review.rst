@@ -13,11 +13,11 @@ findings are R14 to R19, with the failing cases as the project's own runs give t
 change that drew nssar_dac and nssar_core moved the reference sizing again, to b = 4 and
 c = 24, through the search of ``size`` with the extracted core in its parasitic model. It
 changes no part of the plan and was not reviewed, and its figures stand in R14, R16 and
-R19. The plan's decision on R14, with the new tone of R22, and the finding R20 on the
-drawn core were read by one reviewer who had only the requirements, the plan and the work
-built from it. The measurement over thirteen levels and three tones that R14 and R22 ask
-for moved the reference sizing to b = 12 and c = 56. The rows R21 and R23 to R25 of that
-review concern the sampler and the SAR logic, and stand with the work that builds them. The comparator, nssar_comp, follows the plan too, except that its bench draws the
+R19. The plan's decision on R14, the new tone of R22, the finding R20 on the drawn core and
+the rows R21 and R23 to R25 on the sampler and the SAR logic come from the plan's review of
+the gain measurement, the sampler and the SAR logic. The measurement over thirteen levels
+and three tones that R14 and R22 ask for moved the reference sizing to b = 12 and c = 56.
+The comparator, nssar_comp, follows the plan too, except that its bench draws the
 noise with ngspice's trrandom sources in place of trnoise, which does not follow a seed on
 this machine. That change was not reviewed. Each row gives the failing case, its severity,
 the fix, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and
@@ -123,8 +123,8 @@ the part stands on the list of open items.
      - high
      - The sndr bench also runs a coherent tone near 20 kHz and reports the lower of the
        two SNDR figures as sndr_db, at every corner and in every mismatch sample.
-     - bazshapesizer.spectrum places both tones on coherent bins, and ``size`` takes the
-       lower SNDR of the two tones on every seed.
+     - bazshapesizer.spectrum places the tones on coherent bins, and ``size`` takes the
+       lowest SNDR over three tones and thirteen levels on every seed.
        ``test_third_harmonic_in_the_band_is_counted`` and
        ``test_third_harmonic_above_the_band_is_not_counted`` in tests/test_spectrum.py hold
        the FFT to the case. The sndr bench is not built yet, and the rule stands in the
@@ -220,7 +220,7 @@ the part stands on the list of open items.
        parasitic moved by 5 %.
      - high
      - The gain is the ratio of the in-band noise powers of the two arrays, each averaged
-       over thirteen levels, -1 dBFS times 1 + 0.0025 k for k = -6 to 6, at the band-edge
+       over thirteen levels, the amplitude of -1 dBFS times 1 + 0.0025 k for k = -6 to 6, at the band-edge
        tone, worst of 30 seeds. The SNDR is the lowest over the same levels and three
        tones. ``size`` searches on these figures with its 1 dB margin and chose b = 12 and
        c = 56, which reads 11.11 dB. The gain at the worst single level is printed and
@@ -249,13 +249,15 @@ the part stands on the list of open items.
      - 20 runs of ``signoff run signoff/nssar.toml --only drc`` on that layout, and the drc
        check of every ``signoff run``.
    * - R16
-     - The residue capacitance on g fell from 3.4 pF to 0.50 pF with b = 4 and c = 24, so
-       the 100 uV kickback budget allowed 50 aC of charge a side, where the plan's start
-       point allowed 335 aC. The comparator's input devices, sized for 300 uV of noise,
-       set that charge.
+     - The residue capacitance on g, cC0 and c_p, fell from 3.4 pF to 0.50 pF with b = 4
+       and c = 24, so the 100 uV kickback budget allowed 50 aC of charge a side on it, where
+       the plan's start point allowed 335 aC. The comparator's input devices, sized for
+       300 uV of noise, set that charge.
      - medium
      - ``size`` writes the load on g during the conversion into the record with the charge
-       that the kickback row allows on it, 1347.7 fF and 134.8 aC at b = 12 and c = 56.
+       that the kickback row allows on it. The load adds plate B and bC0 in series with the
+       DAC to cC0 and c_p. It allowed 57.4 aC at b = 4 and c = 24 and allows 134.8 aC at
+       b = 12 and c = 56.
        The comparator bench drives that load and holds the step below 100 uV on the drawn
        comparator.
      - ``test_kickback_charge_is_the_step_on_the_load`` and ``test_load_on_g_by_hand`` in
@@ -292,12 +294,26 @@ the part stands on the list of open items.
        the n side from code 7 to code 8, and then with a measure out of interval. The bench
        integrated with the trapezoidal rule.
      - medium
-     - The weights deck integrates with Gear's method, as the network deck does. Sample 27
-       then finishes, and its tt figures without mismatch move by less than 0.4 %.
+     - The weights deck integrates with Gear's method, as the network deck does. With the
+       trapezoidal rule sample 27 was the only one of 60 to fail. With Gear it finishes,
+       and the tt figures without mismatch move by less than 0.4 %.
      - ``signoff sim signoff/nssar.toml weights --samples 60``, which on the core of
        b = 12 and c = 56 runs every sample. Sample 27 reads a DNL of 0.0058 LSB, and the
        largest of the 60 are a DNL of 0.0280 LSB and an INL of 0.0166 LSB, both in
        sample 50.
+   * - R21
+     - With the output latched at the end of the store phase and sampling starting there,
+       the bottom plates return to Vref after the sampler has closed. At 1.98 V and ff_cold
+       the floating top plate can then rise to about 2.06 V, and 2.35 V if the return lags
+       by three tenths of the sampler's time constant, so S3's NMOS sees more than 1.98 V
+       and its PMOS drain junction is forward-biased by 0.37 V. No bench holds the sampler
+       and the bottom-plate return together.
+     - high
+     - The decisions are copied into the output latch, and the bottom plates return while
+       S3 is open and before the sampler, S1 and S2 close. The phase-order check fails a
+       return after the sampler closes, and the logic bench loads its sampler controls
+       with the extracted nssar_boot.
+     - Not built yet: the SAR logic, its bench and the phase-order check.
    * - R22
      - A sampler with HD3 at -50 dBc at 60 kHz carries about -59.5 dBc at 20 kHz, so the
        20 kHz tone reads 55.9 dB against the loop's 58.4 dB, and the band-edge tone's
@@ -309,3 +325,35 @@ the part stands on the list of open items.
      - ``size`` and ``test_sndr_is_the_lowest_tone_in_both_orders`` in tests/test_size.py.
        The sampler's transfer at each tone is not built yet, and stands in the open items
        of nssar_boot and the sndr rows.
+   * - R23
+     - With a nearly constant gate drive, the bootstrapped switch's on-resistance at
+       ss_hot is 1.6 to 1.85 times that at ss_cold, so a switch sized for 6.6 time
+       constants at ss_cold gets 4.8 to 5.6 at ss_hot. A PMOS comparator near 0.1 V of
+       common mode is also slowest hot.
+     - medium
+     - The sampler is sized at the temperature and input level of its largest
+       on-resistance. The comparator's decision time is measured at every corner, and the
+       logic bench uses the figure of its own corner.
+     - The comparator bench prints decision_ns at the five corners (nssar_comp, section
+       Results).
+       Not built yet: the sampler and the logic bench.
+   * - R24
+     - At 1.62 V the MSB step on g is about 114 mV against an LSB of 3.6 mV at the
+       comparator. S3 at ss_cold drives 193 fF through about 4.25 kohm, and a delay of two
+       time constants leaves about four LSBs. The comparator sources of a logic bench
+       answer whatever g does, so a check of the phases alone passes.
+     - medium
+     - The settling delays cover the settling at every corner. The logic bench measures at
+       each comparison how far g in the extracted core still has to move, and a row holds
+       it at 0.25 LSB or less at every corner.
+     - Not built yet: the logic bench and its settle_lsb row.
+   * - R25
+     - At the plan's calibration, one logic cycle at five corners, the comparator's fit,
+       and the power and lock-step runs would take about 47 CPU-minutes before the
+       existing benches, the sampler and the mismatch samples.
+     - medium
+     - Each bench gets a CPU allowance before it is built (comparator 8, sampler 4, logic 6,
+       converter 15, sndr with its samples 6, existing 5, margin 16 minutes), and a bench
+       that needs more is made shorter.
+     - The comparator bench keeps inside its allowance (CI budget). Not built
+       yet: the other benches.

@@ -282,8 +282,9 @@ The step on g after a decision with out_p high is negative and the one after out
 positive, so the step moves the residue away from the side found higher, by up to 7.1 uV on
 the load of b = 4 and c = 24, 573.6 fF.
 
-The core was then resized to b = 12 and c = 56, which raises the load on g to 1347.7 fF. On
-it, ``signoff run signoff/nssar.toml`` on the commit of the resize gives the same noise, and:
+The core was then resized to b = 12 and c = 56, which raises the load on g that the record
+holds. On it, ``signoff run signoff/nssar.toml`` on the commit of the resize gives the same
+noise, and:
 
 .. list-table::
    :header-rows: 1
@@ -313,10 +314,10 @@ it, ``signoff run signoff/nssar.toml`` on the commit of the resize gives the sam
      - 2.53
      - 793
 
-The record keeps both signs of this run under ``measured`` for the loop. The 100 uV row
-allows 134.8 aC of charge on that load, and the largest step, 3.4 uV, is 4.6 aC. Half a nanosecond after the
-clock falls the step is still up to 345 uV (ss_hot), and after 1 ns up to 27 uV, which is why
-S4 opens 2 ns after it.
+The record keeps both signs of this run under ``measured`` for the loop, beside the charge
+that the 100 uV row allows on the load. The largest step, 3.4 uV, is 4.6 aC. On the load of
+b = 4 and c = 24, half a nanosecond after the clock falls the step was still up to 345 uV
+(ss_hot), and after 1 ns up to 27 uV, which is why S4 opens 2 ns after it.
 
 The input capacitance of each side in reset is 12.74 fF at tt, 0.64 units of C0 (12.73 to
 12.99 fF over the corners), of which about 3.6 fF is wiring on g. With S4 and the wiring of
@@ -327,9 +328,9 @@ Energy
 ~~~~~~
 
 The power budget of the plan gives the comparator 9 uW at tt and 12 uW at ff, 125 C and
-1.98 V. At six decisions in every 250 ns, 24 million a second, the energy per decision above
-gives 12.6 uW at tt and 18.9 uW at ff_hot, so the comparator exceeds its line by 3.6 and
-6.9 uW. Most of the energy charges the two integration capacitors and x's wiring to the
+1.98 V. At six decisions in every 250 ns, 24 million a second, the energy per decision on
+the load of b = 12 and c = 56 gives 12.7 uW at tt and 19.0 uW at ff_hot, so the comparator
+exceeds its line by 3.7 and 7.0 uW. Most of the energy charges the two integration capacitors and x's wiring to the
 supply in every decision. With the other lines of the budget as the plan gives them, the
 converter's estimate rises to about 43 and 67 uW against the power row of 80 uW. The power
 bench of the converter is not built yet.

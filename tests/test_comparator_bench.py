@@ -5,6 +5,7 @@ import subprocess
 import numpy
 import pytest
 
+from bazshapesizer import record as records
 from bazshapesizer.benches import comparator as bench
 from bazshapesizer.benches.ngspice import BenchError
 
@@ -167,9 +168,8 @@ def test_decisions_past_the_end_fail():
         bench.read_decisions(time, out_p, out_n, ready, 3, 14.0, 12.0, 2.0, 1.8)
 
 
-def test_load_on_g_is_the_record_figure_in_farads(record):
-    assert bench.load_on_g(record) == pytest.approx(record["comparator"]["kickback"]["load_on_g_ff"] * 1e-15,
-                                                    abs=0.01e-15)
+def test_load_on_g_is_in_farads(record):
+    assert bench.load_on_g(record) == pytest.approx(records.load_on_g_ff(record) * 1e-15, rel=1e-12)
 
 
 def test_input_levels_cycle_through_the_set():

@@ -125,11 +125,13 @@ def test_screen_draws_what_the_full_run_draws(spec):
     model = size.load_parasitics()
     item = size.design(6, 3, 19.845, 8, 48, model)
     screened = size.evaluate(spec, 6, [item], size.SEEDS[:1], runs=size.RUNS[:2])[0][0]
+    edge = size.evaluate(spec, 6, [item], size.SEEDS[:3], runs=size.RUNS[:2])[0][0]
     full = size.evaluate(spec, 6, [item], size.SEEDS[:3])[0][0]
     # the FFT of a larger batch may round in another order
-    assert screened["gain_edge_db"]["seeds"][0] == pytest.approx(full["gain_edge_db"]["seeds"][0], rel=1e-12)
-    assert full["sndr_db"]["worst"] <= screened["sndr_db"]["worst"]
-    assert full["gain_edge_db"]["worst"] <= screened["gain_edge_db"]["worst"]
+    assert screened["gain_edge_db"]["seeds"][0] == pytest.approx(edge["gain_edge_db"]["seeds"][0], rel=1e-12)
+    assert screened["sndr_db"]["seeds"][0] == pytest.approx(edge["sndr_db"]["seeds"][0], rel=1e-12)
+    assert full["gain_edge_db"]["seeds"] == pytest.approx(edge["gain_edge_db"]["seeds"], rel=1e-12)
+    assert full["sndr_db"]["worst"] <= edge["sndr_db"]["worst"]
 
 
 def test_stages_drop_no_candidate_that_meets_the_rows(spec):
@@ -368,11 +370,10 @@ def test_two_unequal_levels_in_both_orders(order):
     assert result["level_gain_edge_db"]["worst"] == pytest.approx(10 * math.log10(20), abs=1e-9)
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_sndr_is_the_lowest_tone_in_both_orders(order):
-    tones = dict([("edge", 58.0), ("low", 57.5)][::order])
-    result = size.summary(measured([10.0, 10.0], [1.0, 1.0], sndr=tones), levels=range(2))
-    assert result["sndr_db"]["worst"] == 57.5 and result["sndr_db"]["tone"] == "low"
+@pytest.mark.parametrize("edge, low, tone", [(58.0, 57.5, "low"), (57.5, 58.0, "edge")])
+def test_sndr_is_the_lowest_tone_in_both_orders(edge, low, tone):
+    result = size.summary(measured([10.0, 10.0], [1.0, 1.0], sndr={"edge": edge, "low": low}), levels=range(2))
+    assert result["sndr_db"]["worst"] == 57.5 and result["sndr_db"]["tone"] == tone
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -409,7 +410,7 @@ def test_a_garbled_measurement_fails(garble):
 
 @pytest.mark.parametrize("gain, expected", [(11.0 + 1e-9, True), (11.0 - 1e-9, False)])
 def test_averaged_gain_just_past_the_margin(spec, gain, expected):
-    # levels at one and three times a mean power that sits the gain above the plugged array's
+    # levels at half and one and a half times a mean power that sits the gain above the plugged array's
     mean = 10 ** (gain / 10)
     result = size.summary(measured([0.5 * mean, 1.5 * mean], [1.0, 1.0]), levels=range(2))
     assert result["gain_edge_db"]["worst"] == pytest.approx(gain, abs=1e-9)

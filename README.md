@@ -51,7 +51,8 @@ that `bazshapesizer size specs/audio_band_4ms.yaml` chooses, and a test holds th
 
 The sign-off's drc check judges every drawn cell. Its Magic run crashed on an earlier
 layout with b = 8 and c = 48 in 7 of 14 runs. On the present layout 20 of 20 runs of
-`signoff run signoff/nssar.toml --only drc` passed without a crash (layout/README.md).
+`signoff run signoff/nssar.toml --only drc` passed without a crash, as the README of the
+layouts describes.
 
 | path | contents |
 |---|---|
@@ -237,7 +238,8 @@ supply for the signal, the highest temperature for kT/C, the comparator noise an
 at their figures (the kickback away from the side that the last decision found higher,
 which costs more gain of the two senses), and no offset.
 
-Every figure runs at thirteen input levels, -1 dBFS times 1 + 0.0025 k for k = -6 to 6,
+Every figure runs at thirteen input levels, the amplitude of -1 dBFS times 1 + 0.0025 k for
+k = -6 to 6,
 because the unplugged 6-bit array is barely dithered and its in-band noise swings by about
 2 dB as the level moves by 0.5 %.
 
@@ -285,11 +287,11 @@ On the reference specification it chooses 3 um units of 19.845 fF, b = 12 and c 
 2.620 pF a side, with c_p of 37.7 fF (1.90 units). Its worst of 30 seeds reads an SNDR of
 58.41 dB, at 20.02 kHz, and a shaping gain of 11.11 dB over the levels. The gain at the
 worst single level reads 9.60 dB, below the row, and the gain at 20.02 kHz 9.62 dB. Every
-seed still meets both rows with c_p grown by 33.0 fF. The load on each g during the
-conversion is 1347.7 fF, so the 100 uV kickback row allows 134.8 aC of charge. The
+seed still meets both rows with c_p grown by 33.0 fF. The record holds the load on each g
+during the conversion and the charge that the 100 uV kickback row allows on it. The
 comparator gets an integration capacitor of 2.5 by 2 um and a tail of 1 by 0.5 um, and the
-model predicts 114.2 to 192.2 uV over the five corners. The plan's start point, 4 um units
-with b = 16 and c = 96, holds 3.49 pF a side at 3 um and 6.06 pF at 4 um. These figures are
+model predicts 114.2 to 192.2 uV over the five corners. The plan's start point, b = 16 and
+c = 96, holds 6.06 pF a side with 4 um units and 3.49 pF with 3 um units. These figures are
 from `bazshapesizer size specs/audio_band_4ms.yaml --out build/nssar` on the commit that
 took the figures over thirteen levels and three tones. Read at -1 dBFS alone, as before that
 commit, the search chose b = 4 and c = 24, which reads 9.88 dB on the level-averaged gain.
