@@ -77,6 +77,8 @@ def test_garbled_file_fails(tmp_path):
     lambda data: data["comparator"].pop("kickback"),
     lambda data: data["comparator"]["kickback"].pop("charge_ac"),
     lambda data: data["comparator"]["kickback"].update(load_on_g_ff="1347.7"),
+    lambda data: data["comparator"]["kickback"].update(step_uv=0),
+    lambda data: data["comparator"]["kickback"].update(charge_ac=-134.77),
     lambda data: data["comparator"]["devices"]["capacitor"].update(l_um=0),
     lambda data: data["comparator"].pop("reset_ns"),
     lambda data: data["comparator"].update(predicted={}),
