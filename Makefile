@@ -15,7 +15,7 @@ $(BIN)/bazshapesizer: pyproject.toml
 	$(BIN)/pip install --quiet -e .[test]
 	touch $@
 
-CELLS := nssar_ns nssar_dac nssar_core nssar_comp
+CELLS := nssar_ns nssar_dac nssar_core nssar_comp nssar_boot
 
 netlist: $(CELLS:%=build/xschem/%.spice)
 
@@ -29,7 +29,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	test -s $@
 
 layout: build/layout/nssar_ns.gds build/layout/nssar_dac.gds build/layout/nssar_core.gds \
-	build/layout/nssar_comp.gds
+	build/layout/nssar_comp.gds build/layout/nssar_boot.gds
 
 build/layout/sizing.tcl: $(RECORD) $(BIN)/bazshapesizer bazshapesizer/record.py bazshapesizer/placement.py
 	mkdir -p build/layout
@@ -47,6 +47,12 @@ build/layout/nssar_comp.gds: layout/nssar_comp.tcl $(SHARED)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nssar_comp.tcl < /dev/null > build/layout/nssar_comp.log 2>&1 \
 		|| { tail -n 40 build/layout/nssar_comp.log; rm -f $@; exit 1; }
+	test -s $@
+
+build/layout/nssar_boot.gds: layout/nssar_boot.tcl $(SHARED)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nssar_boot.tcl < /dev/null > build/layout/nssar_boot.log 2>&1 \
+		|| { tail -n 40 build/layout/nssar_boot.log; rm -f $@; exit 1; }
 	test -s $@
 
 # one Magic run draws the DAC and joins it to nssar_ns as drawn

@@ -7,6 +7,8 @@ SWITCHES = ("s1", "s2", "s3_n", "s3_p", "s4")
 NODES = ("top", "plate_a", "plate_b", "g")
 COMPARATOR = ("clock_p", "clock_n", "tail", "input", "capacitor", "latch_p", "latch_n", "reset", "buffer_p",
               "buffer_n", "ready_p", "ready_n")
+SAMPLER = ("main", "input", "assist", "ground", "charge", "pass", "down", "track", "up", "off", "inverter_p",
+           "inverter_n")
 
 
 class RecordError(ValueError):
@@ -83,6 +85,15 @@ def check(data):
             _number(_section(lumps, node, f"parasitics_ff.{part}"), f"parasitics_ff.{part}.{node}", positive=False)
     _number(_section(parasitics, "plate_a_to_plate_b", "parasitics_ff"), "parasitics_ff.plate_a_to_plate_b",
             positive=False)
+    sampler = _section(data, "sampler")
+    devices = _section(sampler, "devices", "sampler")
+    for name in SAMPLER:
+        _device(_section(devices, name, "sampler.devices"), f"sampler.{name}")
+    capacitor = _section(sampler, "capacitor", "sampler")
+    for key in ("w_um", "l_um"):
+        _number(_section(capacitor, key, "sampler.capacitor"), f"sampler.capacitor.{key}")
+    if not isinstance(_section(capacitor, "device", "sampler.capacitor"), str):
+        raise RecordError("sampler.capacitor.device is not a name")
     timing = _section(data, "timing_ns")
     for key in ("period", "sample", "redistribute"):
         _number(_section(timing, key, "timing_ns"), f"timing_ns.{key}")
@@ -122,4 +133,10 @@ def tcl(record):
         lines += [f"set comparator_{name}_device {device['device']}", f"set comparator_{name}_w {device['w_um']}",
                   f"set comparator_{name}_l {device['l_um']}",
                   f"set comparator_{name}_fingers {device['fingers']}"]
+    for name in SAMPLER:
+        device = record["sampler"]["devices"][name]
+        lines += [f"set sampler_{name}_device {device['device']}", f"set sampler_{name}_w {device['w_um']}",
+                  f"set sampler_{name}_l {device['l_um']}", f"set sampler_{name}_fingers {device['fingers']}"]
+    capacitor = record["sampler"]["capacitor"]
+    lines += [f"set sampler_capacitor_w {capacitor['w_um']}", f"set sampler_capacitor_l {capacitor['l_um']}"]
     return "\n".join(lines) + "\n" + placement.tcl(record["bits"])
