@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 RECORD := design/sizing.json
 
-.PHONY: all netlist layout test signoff device-caps g-wiring ntf-benchmark size-benchmark clean
+.PHONY: all netlist layout test signoff device-caps device-tables g-wiring ntf-benchmark size-benchmark clean
 
 all: netlist layout
 
@@ -65,6 +65,11 @@ device-caps:
 	printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > build/device_caps/.spiceinit
 	cd build/device_caps && SPICE_USERINIT_DIR=. ngspice -b device_caps.spice > device_caps.log 2>&1
 	grep -E '^(bias|plate_b_ff)' build/device_caps/device_caps.log
+
+# on-resistance, capacitance and off current of the switch devices at the five corners
+device-tables: $(BIN)/bazshapesizer
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	$(BIN)/python design/device_tables.py --work build/device_tables --jobs 2 --out bazshapesizer/tables/device_tables.json
 
 # wiring on g and plate A over a grid of drawn sizes, each drawn and extracted in a copy
 g-wiring: $(BIN)/bazshapesizer

@@ -9,6 +9,7 @@
 | `make ntf-benchmark` | times one `bazshapesizer ntf` call with its deck |
 | `make size-benchmark` | times `bazshapesizer size` on the reference specification, and one loop run of 30 seeds, on one core |
 | `make device-caps` | measures the device capacitances that the parasitic model's device parts come from |
+| `make device-tables` | sweeps the switch devices at the five corners and writes bazshapesizer/tables/device_tables.json |
 | `make g-wiring` | draws and extracts nssar_ns over a grid of sizes and writes the wiring model that `size` reads |
 | `make signoff` | builds, then runs `signoff run signoff/nssar.toml` |
 | `signoff run signoff/nssar.toml --only drc,lvs` | the quick loop while drawing |
