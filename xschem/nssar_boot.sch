@@ -110,7 +110,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=TRACK
 W=0.42
-L=1
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -123,7 +123,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=UP
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
