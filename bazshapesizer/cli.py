@@ -10,7 +10,9 @@ from . import ntf as ntfs
 from . import record as records
 from . import size as sizes
 from . import spec as specs
+from . import sampler as samplers
 from . import stability
+from . import tables as device_tables
 
 
 @click.group()
@@ -103,7 +105,7 @@ def size(spec_path, out):
     try:
         result = sizes.size(spec, specs.KITS[spec["kit"]])
     except (sizes.SizeError, loop.LoopError, network.NetworkError, spectrum.SpectrumError,
-            comparators.ComparatorError) as error:
+            comparators.ComparatorError, samplers.SamplerError, device_tables.TableError) as error:
         click.echo(f"error: {error}", err=True)
         sys.exit(1)
     if result["chosen"] is None:

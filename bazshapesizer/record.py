@@ -94,6 +94,9 @@ def check(data):
         _number(_section(capacitor, key, "sampler.capacitor"), f"sampler.capacitor.{key}")
     if not isinstance(_section(capacitor, "device", "sampler.capacitor"), str):
         raise RecordError("sampler.capacitor.device is not a name")
+    loop = _section(data, "loop")
+    for key in ("sndr_db", "supply_v", "noise_uv"):
+        _number(_section(loop, key, "loop"), f"loop.{key}")
     timing = _section(data, "timing_ns")
     for key in ("period", "sample", "redistribute"):
         _number(_section(timing, key, "timing_ns"), f"timing_ns.{key}")

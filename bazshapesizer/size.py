@@ -12,6 +12,8 @@ import yaml
 from . import comparator as comparators
 from . import kit, loop, network, spectrum
 from . import record as records
+from . import sampler as samplers
+from . import tables as device_tables
 
 POINTS = 8192
 SEEDS = tuple(range(30))
@@ -37,7 +39,7 @@ C_MOST = 512
 
 SAMPLE_SHARE = 0.24
 REDISTRIBUTE_NS = 20.0
-UNSIZED = ("switches", "sampler", "logic")
+UNSIZED = ("switches", "logic")
 
 WIRING = Path(__file__).resolve().parent / "wiring.yaml"
 DEVICES = Path(__file__).resolve().parent / "devices.yaml"
@@ -499,7 +501,28 @@ def size(spec, kit_folder):
     allowed = model["devices"]["comparator"]["ff"] + held
     with tempfile.TemporaryDirectory(prefix="bazshapesizer_comparator_") as folder:
         result["comparator"] = size_comparator(spec, phases, allowed, kit_folder, folder)
+
+    result["loop"] = loop_figures(spec, result["final"])
+    draft = record(result, "")
+    with tempfile.TemporaryDirectory(prefix="bazshapesizer_sampler_") as folder:
+        capacitors = samplers.least_capacitor_ff(kit_folder, folder)
+    result["sampler"] = samplers.size(spec, draft, device_tables.load(), capacitors, spec["rate_hz"],
+                                      sampler_tones(spec))
     return result
+
+
+def sampler_tones(spec):
+    """The loop's three tones under the names of the sampler bench."""
+    placed = tones(spec)
+    return {"low": placed["low"], "middle": placed["middle"], "band_edge": placed["edge"]}
+
+
+def loop_figures(spec, final):
+    """The lowest SNDR of the chosen sizing and the in-band noise that it leaves, rms and differential."""
+    where = conditions(spec)
+    sndr = final["sndr_db"]["worst"]
+    noise = where["amplitude_v"] / math.sqrt(2) / 10 ** (sndr / 20)
+    return {"sndr_db": round(sndr, 3), "supply_v": where["vdd"], "noise_uv": round(noise * 1e6, 2)}
 
 
 def comparator_devices(capacitor_um, tail_um):
@@ -606,6 +629,9 @@ def record(result, spec_path):
         "unsized": list(UNSIZED),
     }
     data["comparator"] = comparator_record(result["comparator"], data, spec)
+    data["loop"] = result["loop"]
+    if "sampler" in result:
+        data["sampler"] = samplers.section(result["sampler"])
     return data
 
 
@@ -711,6 +737,12 @@ def report(result):
                      f"{1e9 * figures['integration_s']:8.3f}{figures['input_ff']:9.2f}{figures['decision_ns']:13.3f}")
     lines += [f"  input capacitance allowed by c_p {sized['allowed_ff']:.1f} fF, decision budget "
               f"{sized['decision_budget_ns']:.2f} ns at {DECIDING}", ""]
+
+    if "sampler" in result:
+        lines += ["sampler, by the sizing rules of switch; its stress at the highest supply is checked by switch",
+                  "and by the sampler bench"]
+        lines += ["  " + line for line in samplers.report(spec, result["sampler"]).splitlines()[2:] if line]
+        lines += [""]
 
     lines += ["candidates run on every tone and seed",
               "  unit   b    c  total pF   SNDR mean  worst   gain mean  worst  meets"]
