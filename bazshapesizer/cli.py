@@ -1,6 +1,8 @@
 import json
 import math
 import sys
+import tempfile
+from pathlib import Path
 
 import click
 
@@ -118,3 +120,63 @@ def size(spec_path, out):
         sys.exit(1)
     click.echo(sizes.report(result), nl=False)
     click.echo(f"\nwrote {', '.join(written)} into {out}")
+
+
+def _spec_of(record, folder):
+    """The specification that a record was sized from: its own path, else the reference folder's by name."""
+    named = record.get("spec")
+    places = [Path(named)] if named else []
+    places.append(samplers.SPECS / f"{record.get('name')}.yaml")
+    for place in places:
+        if place.is_file():
+            return specs.load(place)
+    raise samplers.SamplerError(f"no specification for the record in {folder}: tried "
+                                f"{', '.join(str(place) for place in places)}")
+
+
+@main.command()
+@click.argument("folder", metavar="DIR", type=click.Path(file_okay=False))
+@click.option("--fin", required=True, help="tone frequency in Hz, with an optional k or M suffix")
+@click.option("--fs", required=True, help="sampling rate in Hz, with an optional k or M suffix")
+def switch(folder, fin, fs):
+    """Size the bootstrapped sampler of DIR/sizing.json for a tone and a rate, and check its stress."""
+    path = Path(folder) / "sizing.json"
+    try:
+        tone = samplers.frequency(fin)
+        rate = samplers.frequency(fs)
+        if tone >= rate / 2:
+            raise samplers.SamplerError(f"the tone {tone / 1e3:g} kHz is not below half the rate, "
+                                        f"{rate / 2e3:g} kHz")
+        record = records.load_for_sampler(path)
+        spec = _spec_of(record, folder)
+        samplers.check_inputs(spec, record, rate)
+    except (samplers.SamplerError, records.RecordError, specs.SpecError) as error:
+        click.echo(f"error: {error}", err=True)
+        sys.exit(2)
+    try:
+        kit_folder = specs.KITS[spec["kit"]]
+        tables = device_tables.load()
+        with tempfile.TemporaryDirectory(prefix="bazshapesizer_switch_") as work:
+            capacitors = samplers.least_capacitor_ff(kit_folder, work)
+            sized = samplers.size(spec, record, tables, capacitors, rate, sizes.sampler_tones(spec))
+            section = samplers.section(sized)
+            found = samplers.stress(spec, record, section, kit_folder, work)
+        given = samplers.predict_tone(tables, spec, record, sized["main"], sized["boost_ff"], tone)
+    except (samplers.SamplerError, device_tables.TableError) as error:
+        click.echo(f"error: {error}", err=True)
+        sys.exit(1)
+    click.echo(samplers.report(spec, sized, found, given, tone), nl=False)
+    unmet = [text for text, _, _, _, met in samplers.rules(spec, sized, found) if not met]
+    if unmet:
+        click.echo(f"error: {path} is left as it was, because a rule is not met: {'; '.join(unmet)}", err=True)
+        sys.exit(1)
+    if record.get("sampler") == section:
+        click.echo(f"\nthe sampler section of {path} is unchanged")
+        return
+    record["sampler"] = section
+    try:
+        path.write_text(json.dumps(record, indent=2) + "\n")
+    except OSError as error:
+        click.echo(f"error: {error}", err=True)
+        sys.exit(1)
+    click.echo(f"\nwrote the sampler section into {path}")

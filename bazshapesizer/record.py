@@ -41,18 +41,54 @@ def _device(device, name):
         raise RecordError(f"{name}.device is not a name")
 
 
-def load(path):
-    """Read a sizing record and check every field that the generators and benches use."""
+def read(path):
     try:
-        data = json.loads(Path(path).read_text())
+        return json.loads(Path(path).read_text())
     except FileNotFoundError:
         raise RecordError(f"no sizing record at {path}") from None
-    except json.JSONDecodeError as error:
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise RecordError(f"{path} is not JSON: {error}") from None
-    return check(data)
+
+
+def load(path):
+    """Read a sizing record and check every field that the generators and benches use."""
+    return check(read(path))
+
+
+def load_for_sampler(path):
+    """Read a sizing record and check the fields that the sampler's sizing reads, which size writes."""
+    data = read(path)
+    _core(data)
+    _loop(data)
+    return data
+
+
+def _core(data):
+    if not isinstance(data, dict):
+        raise RecordError("the record is not a mapping")
+    if not isinstance(_section(data, "name"), str):
+        raise RecordError("name is not a name")
+    _number(_section(data, "bits"), "bits", integer=True)
+    unit = _section(data, "unit")
+    _number(_section(unit, "c_ff", "unit"), "unit.c_ff")
+    parasitics = _section(data, "parasitics_ff")
+    for part in ("devices", "wiring"):
+        lumps = _section(parasitics, part, "parasitics_ff")
+        for node in NODES:
+            _number(_section(lumps, node, f"parasitics_ff.{part}"), f"parasitics_ff.{part}.{node}", positive=False)
+    timing = _section(data, "timing_ns")
+    for key in ("period", "sample", "redistribute"):
+        _number(_section(timing, key, "timing_ns"), f"timing_ns.{key}")
+
+
+def _loop(data):
+    loop = _section(data, "loop")
+    for key in ("sndr_db", "supply_v", "noise_uv"):
+        _number(_section(loop, key, "loop"), f"loop.{key}")
 
 
 def check(data):
+    _core(data)
     _number(_section(data, "bits"), "bits", integer=True)
     _number(_section(data, "b"), "b", integer=True)
     _number(_section(data, "c"), "c", integer=True)
@@ -94,9 +130,7 @@ def check(data):
         _number(_section(capacitor, key, "sampler.capacitor"), f"sampler.capacitor.{key}")
     if not isinstance(_section(capacitor, "device", "sampler.capacitor"), str):
         raise RecordError("sampler.capacitor.device is not a name")
-    loop = _section(data, "loop")
-    for key in ("sndr_db", "supply_v", "noise_uv"):
-        _number(_section(loop, key, "loop"), f"loop.{key}")
+    _loop(data)
     timing = _section(data, "timing_ns")
     for key in ("period", "sample", "redistribute"):
         _number(_section(timing, key, "timing_ns"), f"timing_ns.{key}")

@@ -10,6 +10,7 @@ from . import stress as stresses
 from . import tables as device_tables
 
 DECKS = Path(__file__).resolve().parent / "decks"
+SPECS = Path(__file__).resolve().parents[1] / "specs"
 CAPACITOR_DECK = DECKS / "boost_caps.spice"
 STRESS_DECK = DECKS / "sampler_stress.spice"
 
@@ -41,6 +42,10 @@ FORWARD_MOST_V = 0.3
 LEVELS = 9
 RECORD_POINTS = 64
 ORDERS = 7
+
+# An even harmonic of the differential prediction cancels to rounding, so levels are given no
+# lower than this.
+FLOOR_DBC = -200.0
 
 # Before layout the gate and boost nets are taken to carry this much wiring each. The extracted
 # nssar_boot replaces the estimate in the sign-off's benches.
@@ -208,6 +213,11 @@ def transfer(tables, corner, vdd, boost_ff, main, load, tone_hz, level_dbfs):
         raise SamplerError(f"the predicted record at {corner}: {error}") from None
 
 
+def level(measured, order):
+    """A harmonic's level in dBc, no lower than the floor that the tables' interpolation leaves."""
+    return max(measured["harmonics"][order]["level_dbc"], FLOOR_DBC)
+
+
 def predict(tables, spec, record, main, boost_ff, tones_hz):
     """HD2, HD3 and SFDR of each tone and the on-resistance over the input range, at every corner."""
     load = load_ff(record) + tables.junction_ff(NFET, "tt", main[0], 0.0) * main[1]
@@ -221,18 +231,35 @@ def predict(tables, spec, record, main, boost_ff, tones_hz):
             figures["ron_ohm"][f"{fraction:g}"] = on_resistance(tables, corner, drive, fraction * vdd, main)
         for tone, hz in tones_hz.items():
             measured = transfer(tables, corner, vdd, boost_ff, main, load, hz, level_dbfs)
-            figures["hd2_db"][tone] = measured["harmonics"][2]["level_dbc"]
-            figures["hd3_db"][tone] = measured["harmonics"][3]["level_dbc"]
+            figures["hd2_db"][tone] = level(measured, 2)
+            figures["hd3_db"][tone] = level(measured, 3)
             figures["sfdr_db"][tone] = measured["sfdr_db"]
         found[corner] = figures
     return found
 
 
-def size(spec, record, tables, capacitors, rate_hz, tones_hz):
-    """Main switch, boost capacitor and helpers by the sizing rules, with their predicted figures."""
+def check_inputs(spec, record, rate_hz):
+    """Refuse a record that the sizing cannot use, before anything runs."""
     if record["bits"] != spec["bits"]:
         raise SamplerError(f"the record has {record['bits']} bits and its specification {spec['name']} has "
                            f"{spec['bits']}")
+    sample_ns(record, rate_hz)
+    noise_floor_v(record)
+
+
+def predict_tone(tables, spec, record, main, boost_ff, tone_hz):
+    """HD2, HD3 and SFDR of one tone at every corner."""
+    load = load_ff(record) + tables.junction_ff(NFET, "tt", main[0], 0.0) * main[1]
+    found = {}
+    for corner, (_, vdd, _) in comparator.corners(spec).items():
+        measured = transfer(tables, corner, vdd, boost_ff, main, load, tone_hz, spec["tone"]["level_dbfs"])
+        found[corner] = {"hd2_db": level(measured, 2), "hd3_db": level(measured, 3), "sfdr_db": measured["sfdr_db"]}
+    return found
+
+
+def size(spec, record, tables, capacitors, rate_hz, tones_hz):
+    """Main switch, boost capacitor and helpers by the sizing rules, with their predicted figures."""
+    check_inputs(spec, record, rate_hz)
     time_ns = sample_ns(record, rate_hz)
     floor = noise_floor_v(record)
     target = SETTLE_SHARE * floor
@@ -400,7 +427,7 @@ def rules(spec, sized, stress_found=None):
     return found
 
 
-def report(spec, sized, stress_found=None):
+def report(spec, sized, stress_found=None, given=None, tone_hz=None):
     main = sized["main"]
     settle = sized["settle"]
     lines = [f"sampler at {sized['rate_hz'] / 1e6:g} MS/s, {sized['sample_ns']:g} ns of sampling", ""]
@@ -431,6 +458,11 @@ def report(spec, sized, stress_found=None):
         lines.append(f"  {corner:<8} " + "  ".join(f"{figures['hd2_db'][tone]:15.1f} {figures['hd3_db'][tone]:15.1f}"
                                                   for tone in tones) +
                      f"  {min(figures['sfdr_db'].values()):6.1f}")
+    if given is not None:
+        lines += ["", f"predicted at the given tone, {tone_hz / 1e3:g} kHz (dBc, dB)",
+                  "  corner        HD2      HD3    SFDR"]
+        for corner, figures in given.items():
+            lines.append(f"  {corner:<8} {figures['hd2_db']:8.1f} {figures['hd3_db']:8.1f} {figures['sfdr_db']:7.1f}")
     if stress_found is not None:
         table, _, _ = stress_summary(stress_found)
         lines += ["", f"stress at {spec['supply_v']['max']:g} V, largest over ff and ss at both temperatures",
