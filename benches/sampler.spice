@@ -38,6 +38,9 @@ cref_p reference_p 0 1.34p
 cref_n reference_n 0 1.34p
 .model ideal sw(vt={vdd/2} vh=0 ron=1 roff=1e15)
 
+* each top plate starts at the first sample, as a running converter's would
+.ic v(load_p)={common+amplitude*sin(2*pi*(count-warm)/count)} v(load_n)={common-amplitude*sin(2*pi*(count-warm)/count)}
+
 .control
 set num_threads=1
 tran 0.1n 18.5u 0 0.5n

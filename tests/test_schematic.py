@@ -94,3 +94,24 @@ def test_comparator_netlist_wires_the_model_topology(root):
     lines = [line.split() for line in path.read_text().splitlines() if line.startswith("X")]
     wired = {fields[0]: " ".join(fields[1:5]) for fields in lines}
     assert wired == {instance: nets for instance, nets, _ in comparator.INSTANCES}
+
+
+BOOT_NAMES = {"MAIN": "main", "INPUT": "input", "ASSIST": "assist", "GROUND": "ground", "CHARGE": "charge",
+              "PASS": "pass", "DOWN": "down", "TRACK": "track", "UP": "up", "OFF": "off", "INVP": "inverter_p",
+              "INVN": "inverter_n"}
+
+
+def test_sampler_carries_the_record_sizes(root, record):
+    drawn = instances((root / "xschem" / "nssar_boot.sch").read_text())
+    for name, key in BOOT_NAMES.items():
+        symbol, properties = drawn[name]
+        device = record["sampler"]["devices"][key]
+        assert symbol == f"sky130_fd_pr/{device['device'].removeprefix('sky130_fd_pr__')}.sym", name
+        assert float(properties["W"]) == device["w_um"], name
+        assert float(properties["L"]) == device["l_um"], name
+        assert int(properties["nf"]) == device["fingers"], name
+    symbol, properties = drawn["CB"]
+    capacitor = record["sampler"]["capacitor"]
+    assert symbol == "sky130_fd_pr/cap_mim_m3_1.sym"
+    assert (float(properties["W"]), float(properties["L"]), int(properties["MF"])) == (
+        capacitor["w_um"], capacitor["l_um"], 1)

@@ -66,6 +66,12 @@ def test_reference_choice_is_the_committed_record(reference, record):
         assert record["comparator"]["predicted"][corner]["noise_uv"] == pytest.approx(figures["noise_uv"], abs=0.2)
 
 
+def test_reference_sizes_the_sampler_of_the_committed_record(reference, record):
+    assert reference["record"]["sampler"] == record["sampler"]
+    assert reference["record"]["loop"] == record["loop"]
+    assert "sampler" not in reference["record"]["unsized"]
+
+
 def test_reference_writes_its_sections(reference):
     out = reference["out"]
     assert sorted(path.name for path in out.iterdir()) == ["candidates.csv", "size_report.txt", "sizing.json",
