@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 RECORD := design/sizing.json
 
-.PHONY: all netlist layout test signoff device-caps device-tables g-wiring ntf-benchmark size-benchmark clean
+.PHONY: all netlist layout test signoff device-caps device-tables g-wiring sampler-stress ntf-benchmark size-benchmark clean
 
 all: netlist layout
 
@@ -81,6 +81,11 @@ device-tables: $(BIN)/bazshapesizer
 g-wiring: $(BIN)/bazshapesizer
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	$(BIN)/python design/g_wiring.py --pdk $(PDK) --work build/g_wiring --jobs 3 --out design/g_wiring.txt
+
+# stress of the sized sampler at the highest supply, in the attempts that the design review records
+sampler-stress: $(BIN)/bazshapesizer
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	$(BIN)/python design/sampler_stress.py --work build/sampler_stress --out design/sampler_stress.txt
 
 # wall time of one ntf call with its deck, best of five
 ntf-benchmark: $(BIN)/bazshapesizer

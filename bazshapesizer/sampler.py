@@ -327,17 +327,25 @@ def section(sized):
     }
 
 
-def netlist(sampler_section):
-    """The sized sampler as a subcircuit, device for device as in xschem/nssar_boot.sch."""
+CONNECTIONS = {
+    "main": "in gate top vss", "input": "in gate bottom vss", "assist": "in sample bottom vss",
+    "ground": "bottom sample_b vss vss", "charge": "vdd gate boost boost", "pass": "gate pass_gate boost boost",
+    "down": "pass_gate sample bottom vss", "track": "pass_gate gate bottom vss",
+    "up": "pass_gate sample vdd vdd", "off": "gate pass_gate bottom vss",
+    "inverter_p": "sample_b sample vdd vdd", "inverter_n": "sample_b sample vss vss",
+}
+INVERTER = ("inverter_p", "inverter_n")
+PORTS = ("in", "top", "sample", "vdd", "vss")
+
+
+def netlist(sampler_section, complement_port=False):
+    """The sized sampler as a subcircuit, device for device as in xschem/nssar_boot.sch. With the
+    complement as a port, sample_b comes from outside and the inverter is left out."""
     devices_ = sampler_section["devices"]
-    connections = {
-        "main": "in gate top vss", "input": "in gate bottom vss", "assist": "in sample bottom vss",
-        "ground": "bottom sample_b vss vss", "charge": "vdd gate boost boost", "pass": "gate pass_gate boost boost",
-        "down": "pass_gate sample bottom vss", "track": "pass_gate gate bottom vss",
-        "up": "pass_gate sample vdd vdd", "off": "gate pass_gate bottom vss",
-        "inverter_p": "sample_b sample vdd vdd", "inverter_n": "sample_b sample vss vss",
-    }
-    lines = [".subckt nssar_boot in top sample vdd vss"]
+    connections = {name: nodes for name, nodes in CONNECTIONS.items()
+                   if not (complement_port and name in INVERTER)}
+    ports = PORTS + (("sample_b",) if complement_port else ())
+    lines = [f".subckt nssar_boot {' '.join(ports)}"]
     for name, nodes in connections.items():
         device = devices_[name]
         width = device["w_um"] / device["fingers"]
@@ -350,36 +358,44 @@ def netlist(sampler_section):
     return "\n".join(lines), connections
 
 
-def stress(spec, record, sampler_section, kit_folder, folder):
+def stress(spec, record, sampler_section, kit_folder, folder, edge_ns=EDGE_NS, complement_port=False,
+           corners=STRESS_CORNERS):
     """Largest terminal-pair voltage and forward bias of every device, from a transient of the sized
     sampler at the highest supply, at ff and ss and both temperatures, with the band-edge tone."""
     models = kit.library(kit_folder, SamplerError)
-    text, connections = netlist(sampler_section)
+    text, connections = netlist(sampler_section, complement_port)
     vdd = spec["supply_v"]["max"]
-    corners = comparator.corners(spec)
     period_ns = 1e9 / sampler_section["rate_hz"]
+    window = sampler_section["sample_ns"]
     tone = sampler_section["tones_hz"]["band_edge"]
     cycles = math.ceil(sampler_section["rate_hz"] / tone) + 2
     amplitude = vdd / 2 * 10 ** (spec["tone"]["level_dbfs"] / 20)
+    ports = PORTS + (("sample_b",) if complement_port else ())
+    controls = f"vsample sample 0 pulse(0 {vdd:g} 10n {edge_ns:g}n {edge_ns:g}n {window:g}n {period_ns:g}n)"
+    if complement_port:
+        controls += f"\nvsample_b sample_b 0 pulse({vdd:g} 0 10n {edge_ns:g}n {edge_ns:g}n {window:g}n {period_ns:g}n)"
     device_rows = []
     for name, nodes in connections.items():
         drain, gate, source, bulk = nodes.split()
         kind = "pfet" if "pfet" in sampler_section["devices"][name]["device"] else "nfet"
         row = {"name": name, "kind": kind}
         for terminal, net in (("drain", drain), ("gate", gate), ("source", source), ("bulk", bulk)):
-            row[terminal] = f"v(x.{net})" if net not in ("in", "top", "sample", "vdd", "vss") else f"v({net})"
+            row[terminal] = f"v({net})" if net in ports else f"v(x.{net})"
         if kind == "pfet":
             row["substrate"] = "v(vss)"
         device_rows.append(row)
+    inner = sorted({row[key] for row in device_rows for key in ("drain", "gate", "source", "bulk")}
+                   - {f"v({port})" for port in ports})
     found = {}
-    for corner in STRESS_CORNERS:
-        process, _, temperature = corners[corner]
+    for corner in corners:
+        process, _, temperature = comparator.corners(spec)[corner]
         name = f"sampler_stress_{corner}.spice"
         deck = STRESS_DECK.read_text().format(
             library=models, process=process, temperature=temperature, vdd=vdd, subcircuit=text,
+            instance=f"x {' '.join(ports)} nssar_boot", controls=controls,
             load_f=load_ff(record) * 1e-15, tone=tone, common=vdd / 2, amplitude=amplitude, start=vdd / 2 - amplitude,
-            period=period_ns, sample=sampler_section["sample_ns"], edge=EDGE_NS, stop=cycles * period_ns,
-            step=STRESS_STEP_NS, data=f"stress_{corner}.data")
+            stop=cycles * period_ns, step=STRESS_STEP_NS, data=f"stress_{corner}.data",
+            vectors=" ".join(f"v({port})" for port in ports) + " " + " ".join(inner))
         (Path(folder) / name).write_text(deck)
         kit.run(folder, name, f"sampler stress at {corner}", SamplerError)
         try:

@@ -3,11 +3,11 @@ sampler at the highest supply, with the band-edge tone
 .temp {temperature:g}
 .options method=gear reltol=1e-4
 {subcircuit}
-x in top sample vdd vss nssar_boot
+{instance}
 vdd vdd 0 {vdd:g}
 vss vss 0 0
 vin in 0 sin({common:.6g} {amplitude:.6g} {tone:.6g} 0 0 -90)
-vsample sample 0 pulse(0 {vdd:g} 10n {edge:g}n {edge:g}n {sample:g}n {period:g}n)
+{controls}
 cload top 0 {load_f:.6g}
 .ic v(top)={start:.6g}
 .control
@@ -15,6 +15,6 @@ set num_threads=1
 tran 0.1n {stop:g}n 0 {step:g}n
 set wr_singlescale
 set wr_vecnames
-wrdata {data} v(in) v(top) v(sample) v(vdd) v(vss) v(x.gate) v(x.bottom) v(x.boost) v(x.pass_gate) v(x.sample_b)
+wrdata {data} {vectors}
 .endc
 .end
