@@ -39,7 +39,11 @@ cref_n reference_n 0 1.34p
 .model ideal sw(vt={vdd/2} vh=0 ron=1 roff=1e15)
 
 * each top plate starts at the first sample, as a running converter's would
-.ic v(load_p)={common+amplitude*sin(2*pi*(count-warm)/count)} v(load_n)={common-amplitude*sin(2*pi*(count-warm)/count)}
+* ngspice's parameter parser knows no pi, so the turn is written out
+.param turn=6.283185307179586
+.param first={amplitude*sin(turn*(count-warm)/count)}
+.param first_p={common+first} first_n={common-first}
+.ic v(load_p)={first_p} v(load_n)={first_n}
 
 .control
 set num_threads=1
