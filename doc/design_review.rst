@@ -19,7 +19,10 @@ the gain measurement, the sampler and the SAR logic. The measurement over thirte
 and three tones that R14 and R22 ask for moved the reference sizing to b = 12 and c = 56.
 The comparator, nssar_comp, follows the plan too, except that its bench draws the
 noise with ngspice's trrandom sources in place of trnoise, which does not follow a seed on
-this machine. That change was not reviewed. Each row gives the failing case, its severity,
+this machine. That change was not reviewed. The sampler, nssar_boot, follows the plan, and
+R26 records where its stress rule and droop rule meet. Its bench is a deck with a post
+script rather than a command, because a command bench receives one cell's netlist and the
+bench needs the extracted core as its load. That change was not reviewed either. Each row gives the failing case, its severity,
 the fix, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and
 the part stands on the list of open items.
 
@@ -323,8 +326,10 @@ the part stands on the list of open items.
        whose third harmonic lands in band) and 20 kHz. The specification names the tone
        as middle_hz, and ``size`` runs it on every seed and level.
      - ``size`` and ``test_sndr_is_the_lowest_tone_in_both_orders`` in tests/test_size.py.
-       The sampler's transfer at each tone is not built yet, and stands in the open items
-       of nssar_boot and the sndr rows.
+       The sampler bench measures the held samples' harmonics with their phases at the three
+       tones at every corner and writes them into sampler.json (nssar_boot, section Sampler
+       bench). Not built yet: the sndr bench that applies them, which stands in the open
+       items of the sndr rows.
    * - R23
      - With a nearly constant gate drive, the bootstrapped switch's on-resistance at
        ss_hot is 1.6 to 1.85 times that at ss_cold, so a switch sized for 6.6 time
@@ -335,8 +340,12 @@ the part stands on the list of open items.
        on-resistance. The comparator's decision time is measured at every corner, and the
        logic bench uses the figure of its own corner.
      - The comparator bench prints decision_ns at the five corners (nssar_comp, section
-       Results).
-       Not built yet: the sampler and the logic bench.
+       Results). ``switch`` and ``size`` size the main switch at the largest on-resistance
+       over ss_cold and ss_hot and the input range, which is ss_hot at the top of the range
+       for the reference sizing, and
+       ``test_settling_takes_the_slower_corner_and_the_highest_level`` in
+       tests/test_sampler.py holds that the slower corner is taken in either order. Not
+       built yet: the logic bench.
    * - R24
      - At 1.62 V the MSB step on g is about 114 mV against an LSB of 3.6 mV at the
        comparator. S3 at ss_cold drives 193 fF through about 4.25 kohm, and a delay of two
@@ -355,5 +364,24 @@ the part stands on the list of open items.
      - Each bench gets a CPU allowance before it is built (comparator 8, sampler 4, logic 6,
        converter 15, sndr with its samples 6, existing 5, margin 16 minutes), and a bench
        that needs more is made shorter.
-     - The comparator bench keeps inside its allowance (CI budget). Not built
-       yet: the other benches.
+     - The comparator and sampler benches keep inside their allowances (CI budget). Not
+       built yet: the other benches.
+   * - R26
+     - At 1.98 V and ss_cold the sized sampler's main switch sees 2.019 V between gate and
+       source. The band-edge tone at -1 dBFS steps the input by up to 0.27 V between
+       samples, the gate rises to the input plus the boost capacitor's voltage within a few
+       hundred picoseconds, and the top plate still holds the previous sample. The droop
+       rule keeps the capacitor above 90 % of the supply, so the stress rule would need a
+       droop of at least 14 % at that step. The rail-held inner nodes are also pushed about
+       10 mV past the rails by the control edges. The sampler's inverter alone reads
+       1.9924 V drain-source at ss_cold on a 1 ns edge.
+     - medium
+     - None within the rules. The rows sampler_stress and sampler_junctions run on the
+       sampler bench at 1.98 V, and sampler_stress carries its three attempts as out of
+       reach. ``switch`` prints the stress table and exits 1 on the reference sizing without
+       writing, and ``size`` sizes the sampler without the stress run, which no size
+       changes.
+     - ``make sampler-stress`` writes design/sampler_stress.txt, the three attempts and the
+       inverter alone. ``test_reference_sampler_meets_every_rule`` in tests/test_switch.py
+       is a strict xfail, and ``test_an_unmet_rule_writes_nothing`` holds that a stress
+       1e-4 V past the rule writes nothing.

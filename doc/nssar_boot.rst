@@ -1,0 +1,201 @@
+nssar_boot
+==========
+
+nssar_boot is the input sampler of one side of the converter. It connects the input to the
+DAC top plate through one bootstrapped NMOS switch while ``sample`` is high, and holds the
+sample on the top plate when ``sample`` falls.
+
+Design
+------
+
+A boost capacitor is charged to the supply while the switch is open. While ``sample`` is
+high it sits between the gate and the source side of the main switch, so the gate drive
+stays near the supply whatever the input. All devices are kit devices, and the boost
+capacitor is a cap_mim_m3_1 with its top plate on ``boost`` and its bottom plate on
+``bottom``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - in
+     - input
+     - the input of this side
+   * - top
+     - output
+     - the DAC top plate of this side
+   * - sample
+     - input
+     - high to sample, low to hold
+   * - vdd, vss
+     - supply
+     - supply and ground
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - kind
+     - drain, gate, source, bulk
+     - function
+   * - main
+     - nfet_01v8
+     - in, gate, top, vss
+     - the switch
+   * - input
+     - nfet_01v8
+     - in, gate, bottom, vss
+     - ties the capacitor's bottom plate to the input while the gate is boosted
+   * - assist
+     - nfet_01v8
+     - in, sample, bottom, vss
+     - holds the bottom plate at the input while the gate rises
+   * - ground
+     - nfet_01v8
+     - bottom, sample_b, vss, vss
+     - grounds the bottom plate while the switch is open
+   * - charge
+     - pfet_01v8
+     - vdd, gate, boost, boost
+     - charges the capacitor while the switch is open
+   * - pass
+     - pfet_01v8
+     - gate, pass_gate, boost, boost
+     - puts the capacitor on the gate while sampling
+   * - down
+     - nfet_01v8
+     - pass_gate, sample, bottom, vss
+     - turns pass on when sampling starts
+   * - track
+     - nfet_01v8
+     - pass_gate, gate, bottom, vss
+     - holds pass on at any input level
+   * - up
+     - pfet_01v8
+     - pass_gate, sample, vdd, vdd
+     - turns pass off when sampling ends
+   * - off
+     - nfet_01v8
+     - gate, pass_gate, bottom, vss
+     - discharges the gate into the bottom plate
+   * - inverter_p, inverter_n
+     - pfet_01v8, nfet_01v8
+     - sample_b from sample
+     - the complement of the sample control
+
+When ``sample`` rises, down pulls pass_gate to the grounded bottom plate, pass turns on and
+the gate rises towards the capacitor's top plate. Assist holds the bottom plate at the input
+while the gate is still low, so that the charge which the gate takes cannot pull the
+floating bottom plate below ground. Once the gate is up, input ties the bottom plate to the
+input and track holds pass_gate there, so that pass and off see no more than the
+capacitor's voltage at any input level. When ``sample`` falls, up raises pass_gate, off
+discharges the gate into the bottom plate, and ground pulls the bottom plate and with it
+the gate to ground. Near the top of the input range off's gate drive is only the supply
+less the input, so the switch opens as ground pulls the bottom plate down against input,
+and off is drawn wide so that the gate follows the bottom plate. The gate is never pulled to
+ground by a device whose source is at ground, so no device carries the boosted gate
+against ground.
+
+Sizing
+------
+
+``bazshapesizer switch DIR --fin F --fs F`` sizes the sampler of DIR/sizing.json, and
+``size`` runs the same sizing before it writes the record. Both read the device tables of
+bazshapesizer/tables (design/sizing.rst, section Device tables) and the boost capacitor's
+value from ngspice in the model library's tt, ll and hh sections, the least of the three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - rule
+   * - main switch
+     - the narrowest width whose slowest time constant, over ss_cold and ss_hot at the least
+       supply and over the input range, settles a full-scale differential step within the
+       sampling time to a quarter of the loop's in-band noise (the record's loop section)
+   * - boost capacitor
+     - the smallest square side whose capacitance is at least nine times what it charges,
+       at the corner that charges most: the main, input and track gates, charge's gate,
+       the junctions of off, pass and charge on the gate and boost nets, and 3 fF of wiring
+       on each of the two nets
+   * - helpers
+     - drawn at fixed sizes whatever the main switch
+   * - linearity
+     - predicted, not a rule. Each side holds x - tau(x) dx/dt, with tau the on-resistance
+       at the boosted gate drive times the load, and the differential record of 64 samples
+       gives HD2, HD3 and SFDR at each tone and corner
+   * - stress
+     - in a transient of the sized schematic at 1.98 V, at ff and ss and both temperatures,
+       with the band-edge tone at -1 dBFS and 1 ns control edges, no device sees more than
+       1.98 V between two of its gate, source and drain, and no junction is forward-biased
+       by more than 0.3 V. ``switch`` runs it. ``size`` does not, because no size changes
+       it (section Stress).
+
+The sampling time is what a period at the given rate leaves after the conversion and
+margin of the record's timing, 60 ns at 4 MS/s. ``switch`` refuses a tone at or above half
+the rate, a rate that leaves no sampling time, a missing or garbled record, a record whose
+bit count differs from its specification's, and a record without the loop's noise, and
+writes nothing then. It writes the sampler section only when every rule is met and the
+section has changed.
+
+Sampler bench
+-------------
+
+The bench, benches/sampler.spice with bazshapesizer/benches/sampler.py as its post
+script, is a deck on two extracted nssar_boot cells, one a side, each driving its top plate
+of the extracted nssar_core through a 0 V source that measures its current. The core's bit
+lines sit at the supply, S1 and S2 are closed and S3 and S4 open. A sign-off command bench
+receives the netlist of one cell only, so the bench is a deck, which the sign-off gives
+every cell that it instances.
+
+Each tone's record holds 24 samples. In cycle n of a record the input is the tone at its own
+frequency, at a phase that advances by one 24th of a turn from cycle to cycle, and the
+phase changes over 20 ns at the start of each cycle while the switch is open. The held
+samples therefore form a coherent record of one period, while the input moves as fast as
+the tone itself around each sampling instant. The three tones are the loop's, 20.02,
+60.06 and 191.89 kHz, at -1 dBFS. The bench reads the differential top plate 20 ns after
+the sample control falls, and an ideal switch into 1.34 pF beside the cells gives the
+numerical floor of the same record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - sfdr_db
+     - the lowest SFDR of the three tones, against the stretch row sampler_sfdr
+   * - hd2_db_TONE, hd3_db_TONE
+     - each tone's second and third harmonic, in dBc
+   * - floor_db
+     - the lowest SFDR of the ideal path, the bench's numerical floor
+   * - stress_v
+     - the largest voltage between two of the gate, source and drain of any device of
+       either cell, over the whole run, against the row sampler_stress in the run at 1.98 V
+   * - forward_v
+     - the largest forward bias of any junction to its bulk and of the n-wells to the
+       substrate, against the row sampler_junctions in the run at 1.98 V
+   * - main_ron_ohm, main_ron_level_v
+     - the p side's main switch near mid-scale, from its drop and current 5 ns before it
+       opens, and the level at which that was read
+   * - predicted_hd3_db_TONE
+     - the third harmonic that the record's sampler section predicts at the corner
+
+The post script also writes sampler.json into the run's folder: each tone's amplitude,
+phase and harmonics with their phases relative to the fundamental, for the sndr bench to
+apply to the loop's input, and the stress of every device.
+
+Stress
+------
+
+The rule of 1.98 V is not met. The main switch carries the boosted gate against the top
+plate, which holds the previous sample when sampling starts. The gate rises to the input
+plus the capacitor's voltage within a few hundred picoseconds, while the top plate follows
+the input through the switch's time constant, so the gate-source voltage briefly exceeds
+the capacitor's voltage by the step between samples. At the band edge and -1 dBFS that step
+is up to 0.27 V at 1.98 V, and the droop rule holds the capacitor's voltage above 90 % of
+the supply, so the two rules cannot both hold. The rail-held inner nodes are pushed about
+10 mV past the rails by the control edges, as the sampler's inverter alone is. The attempts
+of design/sampler_stress.txt (``make sampler-stress``) give the figures, and the design
+review records the finding as R26.

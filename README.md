@@ -44,6 +44,7 @@ signoff/nssar.limits.toml, a locked copy that is never edited here.
 | nssar_dac | both binary DACs of 64 units a side in one common-centroid array of 3 um units, in a ring of dummy units | drawn; DRC, LVS and extraction pass |
 | nssar_core | nssar_dac joined to nssar_ns, the capacitor core | drawn; DRC, LVS and extraction pass, and the network and weights benches run on it |
 | nssar_comp | the comparator, a StrongARM latch with a PMOS input pair, in an n-well ring and a substrate ring | drawn; DRC, the guard ring check, LVS and extraction pass, and the comparator bench runs on it |
+| nssar_boot | the bootstrapped input sampler of one side, with a main switch of 0.6 um and a boost capacitor of 9 um by 9 um | drawn; the sampler bench runs on two of it with the extracted core as their load |
 
 The sizing record design/sizing.json holds every value that the generators read. Its
 sources are given in design/sizing.rst. Its unit, b, c and parasitic estimates are those
@@ -163,11 +164,26 @@ prediction, the step on g at most 3.4 uV and the decision at ss_cold 6.45 ns. Th
 check of the comparator's guard rings (layout/README.md), which the row guard_ring holds at
 no break.
 
+## Sampler bench
+
+The bench runs two extracted nssar_boot cells into the top plates of the extracted
+nssar_core at each corner, and once more at each corner at the 1.98 V supply. Each of the
+three tones of the loop gives a coherent record of 24 held samples, and an ideal switch
+beside the cells gives the bench's numerical floor. doc/nssar_boot.rst describes the cell,
+its sizing and the bench.
+
+| figure | row |
+|---|---|
+| sfdr_db | sampler_sfdr, a stretch row |
+| stress_v | sampler_stress, the project's own, at 1.98 V, out of reach (design review, R26) |
+| forward_v | sampler_junctions, the project's own, at 1.98 V |
+
 ## Command line
 
 | command | does |
 |---|---|
-| `bazshapesizer size SPEC --out DIR` | chooses the unit capacitor, b and c for a specification with the behavioural loop, and sizes the comparator |
+| `bazshapesizer size SPEC --out DIR` | chooses the unit capacitor, b and c for a specification with the behavioural loop, and sizes the comparator and the sampler |
+| `bazshapesizer switch DIR --fin F --fs F` | sizes the bootstrapped sampler of DIR/sizing.json for a tone and a rate, predicts its transfer and runs its stress at the highest supply |
 | `bazshapesizer ntf --bits N --b B --c C` | NTF zero, attenuation and comparator resolution from the charge equations and from an ideal-switch deck, with the stability check |
 | `bazshapesizer record RECORD --out FILE` | writes a sizing record as Tcl variables for the layout scripts |
 
@@ -175,8 +191,9 @@ no break.
 
 `size` reads a converter specification, checks it, and chooses the unit capacitor, b and c
 with the behavioural loop of the converter. It then sizes the comparator with a noise model
-of its own, as doc/nssar_comp.rst describes. It writes nothing until both have ended. The
-switches and the sampler are not sized by `size` yet.
+of its own, as doc/nssar_comp.rst describes, and the sampler with the sizing code of
+`switch`, as doc/nssar_boot.rst describes. It writes nothing until all three have ended.
+The switches S1 to S4 are not sized by `size` yet.
 
     bazshapesizer size specs/audio_band_4ms.yaml --out build/nssar
 
@@ -303,6 +320,23 @@ the figures over thirteen levels and three tones, on a machine of eight cores wi
 work on the remaining cores, `size` took 110 seconds and the loop runs 2.3 seconds, and the
 whole target 118 seconds. Of the time of `size`, about 60 seconds are the comparator's
 ngspice runs. On the commit that added the command, `size` took 24.6 seconds.
+
+### switch
+
+`switch` sizes the bootstrapped sampler of a sizing record for a tone and a sampling rate,
+each in Hz with an optional k or M suffix, and prints the sizes, the on-resistance over
+the input range at each corner, the predicted HD2, HD3 and SFDR at the loop's three tones
+and at the given tone, the boost droop, the settling, and the stress of every device in a
+transient at the highest supply at ff and ss and both temperatures.
+
+    bazshapesizer size specs/audio_band_4ms.yaml --out build/nssar
+    bazshapesizer switch build/nssar --fin 191.47k --fs 4M
+
+It writes the record's sampler section only when every rule is met and the section has
+changed. On the reference sizing the stress rule is not met (doc/nssar_boot.rst, section
+Stress), so `switch` prints its table and exits with status 1. Refused inputs exit with
+status 2 and write nothing. The device figures come from bazshapesizer/tables, which
+`make device-tables` writes (design/sizing.rst, section Device tables).
 
 ### ntf
 
