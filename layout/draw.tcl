@@ -97,17 +97,26 @@ proc port_label {name layer x0 y0 x1 y1 index} {
 
 # device geometry
 # rectangles of one layer in a saved .mag file, in um
+# Magic writes a cell in lambda when all its shapes lie on the lambda grid,
+# and adds a magscale line only for a finer grid, so the unit is read from
+# the file.
 proc mag_rects {file layer} {
+    lassign [tech lambda] lambda_num lambda_den
+    set unit [expr {$::grid * $lambda_den / double($lambda_num)}]
     set found {}
     set current ""
     set channel [open $file]
     foreach line [split [read $channel] "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {
+            set unit [expr {$unit * $num / double($den)}]
+            continue
+        }
         if {[regexp {^<< (\S+) >>} $line -> current]} {
             continue
         }
         if {$current eq $layer && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
-            lappend found [list [expr {$a * $::grid}] [expr {$b * $::grid}] \
-                [expr {$c * $::grid}] [expr {$d * $::grid}]]
+            lappend found [list [expr {$a * $unit}] [expr {$b * $unit}] \
+                [expr {$c * $unit}] [expr {$d * $unit}]]
         }
     }
     close $channel

@@ -1,8 +1,8 @@
 # Layouts
 
-Four cells are drawn. nssar_ns holds the noise-shaping network, nssar_dac holds both binary DACs, nssar_core joins the two into the capacitor core of the converter, and nssar_comp is the comparator.
+Five cells are drawn. nssar_ns holds the noise-shaping network, nssar_dac holds both binary DACs, nssar_core joins the two into the capacitor core of the converter, nssar_comp is the comparator, and nssar_boot is the bootstrapped input switch.
 
-`make layout` runs `nssar_ns.tcl` in Magic, then `nssar_core.tcl`, which draws nssar_dac and joins it to nssar_ns as drawn, and `nssar_comp.tcl`. The scripts read the sizes and the DAC placement from `build/layout/sizing.tcl`, which `bazshapesizer record` writes from the sizing record. They draw every device with the kit's generators and write each cell's GDS to `build/layout` with the `.mag` files beside it. A script exits with status 1 when a size cannot be drawn. The sign-off's drc check judges the cells that `make layout` writes.
+`make layout` runs `nssar_ns.tcl` in Magic, then `nssar_core.tcl`, which draws nssar_dac and joins it to nssar_ns as drawn, `nssar_comp.tcl` and `nssar_boot.tcl`. The scripts read the sizes and the DAC placement from `build/layout/sizing.tcl`, which `bazshapesizer record` writes from the sizing record. They draw every device with the kit's generators and write each cell's GDS to `build/layout` with the `.mag` files beside it. A script exits with status 1 when a size cannot be drawn. The sign-off's drc check judges the cells that `make layout` writes.
 
 Magic 8.3.629 segfaults now and then in its DRC of arrays of 3 um MIM units, in the check of rule capm.11. In the crashes seen under gdb, the check of the outer met3 edge of nssar_ns's vss ring searched an area whose top edge was left unset. On the layout of b = 12 and c = 56, the sign-off's Magic run, which reads the GDS of all cells, passed in 20 of 20 runs of `signoff run signoff/nssar.toml --only drc` and in 30 more runs of its script, while a check of nssar_ns loaded from Magic's own cells crashed in 5 of 16 runs. `make g-wiring` still checks each drawn copy of its study with `check.sh`, which runs `check.tcl` on the flattened cell and runs Magic again after a crash, eight times at most. Only a run that finishes decides, and a crash on every attempt fails that check with status 2.
 
@@ -12,6 +12,7 @@ Magic 8.3.629 segfaults now and then in its DRC of arrays of 3 um MIM units, in 
 | `nssar_dac.tcl` | the DAC units, the common-centroid array and its routing |
 | `nssar_core.tcl` | nssar_dac joined to nssar_ns, with the clock, vdd and vss routes |
 | `nssar_comp.tcl` | the comparator, its cross-quad input pair and its guard rings |
+| `nssar_boot.tcl` | the bootstrapped switch, its row of transistors, its two routing channels and its capacitor |
 | `guard_ring.py` | the project's own check of the comparator's guard rings, in KLayout |
 | `check.tcl`, `check.sh` | the DRC check of a flattened cell that `make g-wiring` runs on each drawn copy, run again when Magic crashes |
 | `capacitors.tcl` | the MIM unit and the column-pair arrays |
@@ -159,6 +160,60 @@ The systematic offset is the comparator bench's `trip_uv`, the input at which th
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
 | trip (uV) | 75 | 25 | 125 | 75 | 125 |
+
+## nssar_boot
+
+The cell is the bootstrapped input switch. While `sample` is high, MAIN conducts from `in` to `top`, and CB holds its gate about one vdd above `in`. While `sample` is low, GROUND and OFF hold CB's bottom plate and MAIN's gate at vss, and CHARGE charges CB to vdd. `nssar_boot.tcl` reads every size from the `sampler_` variables of `sizing.tcl`. It draws each transistor with the kit's generators, without their gate contacts and guard rings, and CB as the MIM unit of `capacitors.tcl`, which has one via square of top plate contact at its west edge and no bottom plate contact.
+
+### Floorplan
+
+All transistors stand in one row with the lower edges of their diffusions level, and CB stands east of the row with its lower edge on the cell's lower edge. From west to east the row holds the n-well of INVP and UP, the NMOS in the order INVN, GROUND, DOWN, ASSIST, INPUT, MAIN, TRACK and OFF, and the n-well of CHARGE and PASS next to CB. The devices on `gate`, `boost` and `bottom` thus stand together at the east end of the row, beside the capacitor. Nothing is drawn under CB, so that no route of `in` or `top` lies under the bottom plate, which falls from `in` to vss at the start of the hold.
+
+The generator puts the gate contacts of short fingers alternately at their two ends. Each transistor instead gets one poly bar across all its fingers above its diffusion, with a contact, li and met1 along it, so that every source and drain can leave downward.
+
+### Wells and taps
+
+| region | devices | tap | net |
+| --- | --- | --- | --- |
+| west n-well | INVP, UP | n-tap ring | `vdd` |
+| substrate | the eight NMOS | p-tap ring | `vss` |
+| east n-well | CHARGE, PASS | n-tap ring | `boost` |
+
+Each ring is closed and contacted in li on its four sides. A ring is tied through an mcon wherever a source strip of its own net crosses its lower side.
+
+### Routing
+
+Every source and drain leaves the row downward on met1, and every gate upward, to its net's met2 track in the channel below or above the row. Nets whose spans do not overlap share a track row, so the reference sizing needs five rows below the row and two above it. `gate`, `pass_gate` and `sample_b` appear in both channels and cross the row on met3, at their gate nearest to their sources and drains.
+
+The `bottom` track ends in a via2 on a met3 tab of CB's bottom plate. `boost` climbs to met4 on PASS's boost strip and runs on met4 to the top plate contact. Magic counts every met3 of the row as unrelated to the top plate, so CB stands far enough east to keep the 1.34 um of rule capm.11 from it.
+
+### Ports
+
+| port | layer | place |
+| --- | --- | --- |
+| `in` | met3 | bottom edge, below INPUT's drain |
+| `top` | met3 | bottom edge, below the middle of MAIN |
+| `sample` | met2 | west edge, on its track above the row |
+| `vdd` | met2 | west edge, on its track below the row |
+| `vss` | met2 | west edge, on its track below the row |
+
+### Sizes
+
+The script draws fingers from the kit's least width, 0.42 um, to 20 um, 1 to 8 fingers, lengths from the kit's least to 2 um, and a CB of 2 um to 30 um a side. A size outside these, a transistor of the other polarity or of no generator, and a missing or unreadable size stop it with status 1 and a message that names the value. `tests/test_boot_layout.py` draws the sizes at each limit and fails those just past it.
+
+For the reference sizing the cell is 27.59 um wide and 10.40 um high, 287 um2. A main switch taller than the capacitor raises the row, so a main switch of 20 um in one finger makes the cell 25.55 um high. On the commit that added the cell, the sign-off's drc and lvs passed on main switches of 1 um to 20 um in 1 to 4 fingers, wherever a finger is at least 0.42 um wide, with a CB of 10 um, and on five main switches with each CB of 6, 8, 14 and 20 um.
+
+### Extraction
+
+`signoff extract signoff/nssar.toml nssar_boot` writes the extracted netlist to `build/extracted/nssar_boot.spice`. The wiring capacitance of a net is the sum of every capacitor in that netlist that touches it. For the reference sizing, on the commit that added the cell, it reads as below.
+
+| net | wiring (fF) |
+| --- | --- |
+| `gate` | 7.52 |
+| `boost` | 6.04 |
+| `bottom` | 10.32 |
+
+Of the wiring on `gate`, 1.63 fF lies to `boost` and 1.39 fF to `bottom`, which follow `gate` while the switch conducts.
 
 ## Guard ring check
 
