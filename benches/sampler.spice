@@ -26,10 +26,12 @@ vsample sample 0 pulse(0 {vdd} {delay} {edge} {edge} {width} {period})
 xboot_p in_p top_p sample vdd vss nssar_boot
 xboot_n in_n top_n sample vdd vss nssar_boot
 
-* the core's bit lines at the reference, S1 and S2 closed, S3 and S4 open
+* The core's bit lines sit at the reference and S1 to S4 are open. With S1 closed, S3's
+* off current at ff_hot drains the held top plate into grounded plate A, which in the
+* converter floats once sampling ends.
 vprobe_p top_p load_p 0
 vprobe_n top_n load_n 0
-xcore load_p load_n vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd g_p g_n vdd vdd 0 vdd 0 vdd vss nssar_core
+xcore load_p load_n vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd g_p g_n 0 0 0 vdd 0 vdd vss nssar_core
 
 * ideal sampler into the same load, for the bench's numerical floor
 sref_p in_p reference_p sample 0 ideal
@@ -49,6 +51,7 @@ cref_n reference_n 0 1.34p
 set num_threads=1
 tran 0.1n 18.5u 0 0.5n
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 wrdata sampler.data v(vdd) v(vss) v(sample) v(in_p) v(in_n) v(top_p) v(top_n) v(reference_p) v(reference_n) i(vprobe_p) i(vprobe_n)
 + v(xboot_p.gate) v(xboot_p.bottom) v(xboot_p.boost) v(xboot_p.pass_gate) v(xboot_p.sample_b) v(xboot_n.gate) v(xboot_n.bottom) v(xboot_n.boost) v(xboot_n.pass_gate) v(xboot_n.sample_b)

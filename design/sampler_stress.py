@@ -35,6 +35,7 @@ vin in 0 pulse(0 {vdd:g} 10n {edge:g}n {edge:g}n 20n 50n)
 set num_threads=1
 tran 0.01n 60n 0 0.05n
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 wrdata {data} v(in) v(out) v(vdd)
 .endc

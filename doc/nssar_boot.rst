@@ -155,7 +155,7 @@ frequency, at a phase that advances by one 24th of a turn from cycle to cycle, a
 phase changes over 20 ns at the start of each cycle while the switch is open. The held
 samples therefore form a coherent record of one period, while the input moves as fast as
 the tone itself around each sampling instant. The three tones are the loop's, 20.02,
-60.06 and 191.89 kHz, at -1 dBFS. The bench reads the differential top plate 20 ns after
+60.06 and 191.89 kHz, at -1 dBFS. The bench reads the differential top plate 5 ns after
 the sample control falls, and an ideal switch into 1.34 pF beside the cells gives the
 numerical floor of the same record.
 

@@ -22,9 +22,10 @@ PORTS = {"in": "in_{side}", "top": "top_{side}", "sample": "sample", "vdd": "vdd
 # Each record advances the tone by one period over its samples.
 CYCLES = 1
 
-# The held value is read this long after the switch has opened, well before the tone's phase
-# jumps at the start of the next cycle.
-READ_NS = 20.0
+# The held value is read this long after the sample control falls, once the gate is down. Later
+# reads take in S3's off current at ff_hot, which drains the top plate by about 0.5 mV a
+# nanosecond at the top of the input range while the converter would already redistribute.
+READ_NS = 5.0
 
 # The on-resistance is read this long before the switch opens, while it still tracks.
 TRACK_NS = 5.0

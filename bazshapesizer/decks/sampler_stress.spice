@@ -14,6 +14,7 @@ cload top 0 {load_f:.6g}
 set num_threads=1
 tran 0.1n {stop:g}n 0 {step:g}n
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 wrdata {data} {vectors}
 .endc
