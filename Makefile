@@ -85,7 +85,7 @@ g-wiring: $(BIN)/bazshapesizer
 # stress of the sized sampler at the highest supply, in the attempts that the design review records
 sampler-stress: $(BIN)/bazshapesizer
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
-	$(BIN)/python design/sampler_stress.py --work build/sampler_stress --out design/sampler_stress.txt
+	$(BIN)/python design/sampler_stress.py --work build/sampler_stress --out design/sampler_stress
 
 # wall time of one ntf call with its deck, best of five
 ntf-benchmark: $(BIN)/bazshapesizer

@@ -15,11 +15,11 @@ SPEC = ROOT / "specs" / "audio_band_4ms.yaml"
 RECORD = ROOT / "design" / "sizing.json"
 GENERATED_BY = "Written by make sampler-stress (design/sampler_stress.py). Do not edit by hand."
 
-# each attempt: its name, the sample control's edge in ns, and whether the complement is a port
+# each attempt: its file, its name, the sample control's edge in ns, and whether the complement is a port
 ATTEMPTS = (
-    ("the sized sampler as switch runs it, inverter inside, 1 ns edges", 1.0, False),
-    ("the same with 5 ns edges", 5.0, False),
-    ("the complement as a port and no inverter, 5 ns edges", 5.0, True),
+    ("inverter_inside_1ns.txt", "the sized sampler as switch runs it, inverter inside, 1 ns edges", 1.0, False),
+    ("inverter_inside_5ns.txt", "the same with 5 ns edges", 5.0, False),
+    ("complement_port_5ns.txt", "the complement as a port and no inverter, 5 ns edges", 5.0, True),
 )
 
 INVERTER_DECK = """lone inverter of the sampler at the highest supply
@@ -64,11 +64,24 @@ def inverter(spec, record, kit_folder, folder, corner, edge_ns):
     return stresses.worst(rows)
 
 
+def attempt_table(text, table, pair, junction):
+    """One attempt's record: every device's largest pair voltage and forward bias with their corners."""
+    lines = [GENERATED_BY, "", f"Attempt: {text}.", "",
+             f"{'device':<12} {'pair V':>7}  {'pair':<12}  {'corner':<8}  {'forward V':>9}  {'junction':<14}  corner"]
+    for name, entry in table.items():
+        lines.append(f"{name:<12} {entry['pair_v']:7.4f}  {entry['pair']:<12}  {entry['pair_corner']:<8}  "
+                     f"{entry['forward_v']:9.4f}  {entry['junction']:<14}  {entry['junction_corner']}")
+    lines += ["", f"largest pair: {table[pair]['pair_v']:.4f} V, {pair} {table[pair]['pair']} at {table[pair]['pair_corner']}",
+              f"largest forward bias: {table[junction]['forward_v']:.4f} V, {junction} {table[junction]['junction']} at "
+              f"{table[junction]['junction_corner']}"]
+    return "\n".join(lines) + "\n"
+
+
 @click.command()
 @click.option("--work", type=click.Path(file_okay=False), default="build/sampler_stress", show_default=True,
               help="run folder for the decks")
-@click.option("--out", type=click.Path(dir_okay=False), default="design/sampler_stress.txt", show_default=True,
-              help="table to write")
+@click.option("--out", type=click.Path(file_okay=False), default="design/sampler_stress", show_default=True,
+              help="folder for the summary and the table of each attempt")
 def main(work, out):
     """Run the stress attempts on the sized sampler and on its inverter alone, and write their table."""
     try:
@@ -81,9 +94,11 @@ def main(work, out):
                  f"bias, in a transient at {spec['supply_v']['max']:g} V with the band-edge tone at "
                  f"{spec['tone']['level_dbfs']:g} dBFS, over {', '.join(samplers.STRESS_CORNERS)}.", ""]
         lines.append(f"{'attempt':<68} {'pair V':>7}  {'device and pair':<26} {'corner':<8} {'forward V':>9}")
-        for text, edge_ns, complement in ATTEMPTS:
+        attempts = {}
+        for name, text, edge_ns, complement in ATTEMPTS:
             found = samplers.stress(spec, record, record["sampler"], kit_folder, work, edge_ns, complement)
             table, pair, junction = samplers.stress_summary(found)
+            attempts[name] = attempt_table(text, table, pair, junction)
             entry = table[pair]
             lines.append(f"{text:<68} {entry['pair_v']:7.4f}  {pair + ' ' + entry['pair']:<26} "
                          f"{entry['pair_corner']:<8} {table[junction]['forward_v']:9.4f}")
@@ -96,7 +111,10 @@ def main(work, out):
     except (samplers.SamplerError, records.RecordError, specs.SpecError, stresses.StressError, OSError) as error:
         click.echo(f"error: {error}", err=True)
         sys.exit(1)
-    Path(out).write_text("\n".join(lines) + "\n")
+    Path(out).mkdir(parents=True, exist_ok=True)
+    (Path(out) / "summary.txt").write_text("\n".join(lines) + "\n")
+    for name, text in attempts.items():
+        (Path(out) / name).write_text(text)
     click.echo("\n".join(lines))
 
 

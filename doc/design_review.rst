@@ -381,7 +381,7 @@ the part stands on the list of open items.
        reach. ``switch`` prints the stress table and exits 1 on the reference sizing without
        writing, and ``size`` sizes the sampler without the stress run, which no size
        changes.
-     - ``make sampler-stress`` writes design/sampler_stress.txt, the three attempts and the
-       inverter alone. ``test_reference_sampler_meets_every_rule`` in tests/test_switch.py
+     - ``make sampler-stress`` writes design/sampler_stress, a table for each of the three
+       attempts and a summary with the inverter alone. ``test_reference_sampler_meets_every_rule`` in tests/test_switch.py
        is a strict xfail, and ``test_an_unmet_rule_writes_nothing`` holds that a stress
        1e-4 V past the rule writes nothing.

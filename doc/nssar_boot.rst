@@ -197,5 +197,5 @@ the capacitor's voltage by the step between samples. At the band edge and -1 dBF
 is up to 0.27 V at 1.98 V, and the droop rule holds the capacitor's voltage above 90 % of
 the supply, so the two rules cannot both hold. The rail-held inner nodes are pushed about
 10 mV past the rails by the control edges, as the sampler's inverter alone is. The attempts
-of design/sampler_stress.txt (``make sampler-stress``) give the figures, and the design
+in design/sampler_stress (``make sampler-stress``) give the figures, and the design
 review records the finding as R26.
