@@ -20,7 +20,7 @@ and three tones that R14 and R22 ask for moved the reference sizing to b = 12 an
 The comparator, nssar_comp, follows the plan too, except that its bench draws the
 noise with ngspice's trrandom sources in place of trnoise, which does not follow a seed on
 this machine. That change was not reviewed. The sampler, nssar_boot, follows the plan, and
-R26 records where its stress rule and droop rule meet. Its bench is a deck with a post
+R26 records where its stress rule and droop rule meet, and R27 the droop after extraction. Its bench is a deck with a post
 script rather than a command, because a command bench receives one cell's netlist and the
 bench needs the extracted core as its load. That change was not reviewed either. Each row gives the failing case, its severity,
 the fix, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and
@@ -385,3 +385,20 @@ the part stands on the list of open items.
        attempts and a summary with the inverter alone. ``test_reference_sampler_meets_every_rule`` in tests/test_switch.py
        is a strict xfail, and ``test_an_unmet_rule_writes_nothing`` holds that a stress
        1e-4 V past the rule writes nothing.
+   * - R27
+     - After extraction the sampler's gate drive droops by 14.7 % to 20.0 % over the
+       ten runs of the sampler bench, where the sizing's estimate is 9.27 % and the plan's
+       rule 10 %. At tt the bench reads 1.500 V of drive at an input of 1.70 V. Charge
+       sharing alone gives 1.580 V there from the extracted capacitances, because the
+       capacitance of gate and boost to fixed nets charges with the input as well as with
+       the drive. The rest is lost through charge in the first half nanosecond of
+       sampling: assist raises the bottom plate with the sample control while the gate is
+       still low, so boost rises above the supply while charge still conducts.
+     - medium
+     - Not fixed. A capacitor that held 10 % after extraction would raise the main
+       switch's gate-source in the bench by about 0.1 V, past 1.98 V (R26). The droop
+       costs settling margin and linearity: with the bench's least drive at
+       ss_hot, 1.374 V, at every input level, the device tables leave 192 uV of a
+       full-scale step against the settling rule's 306.5 uV, and sampler_sfdr is met.
+     - The sampler bench prints drive_least_v and droop_pct at every corner
+       (doc/nssar_boot.rst, section Results). No row or test holds the droop.

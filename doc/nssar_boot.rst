@@ -179,6 +179,9 @@ numerical floor of the same record.
    * - main_ron_ohm, main_ron_level_v
      - the p side's main switch near mid-scale, from its drop and current 5 ns before it
        opens, and the level at which that was read
+   * - drive_least_v, drive_level_v, droop_pct
+     - the least gate drive of either main switch, its gate less its input 5 ns before it
+       opens in any cycle, the input level at which it falls, and its droop from the supply
    * - predicted_hd3_db_TONE
      - the third harmonic that the record's sampler section predicts at the corner
 
@@ -186,16 +189,114 @@ The post script also writes sampler.json into the run's folder: each tone's ampl
 phase and harmonics with their phases relative to the fundamental, for the sndr bench to
 apply to the loop's input, and the stress of every device.
 
+Results
+-------
+
+The figures below come from ``signoff sim signoff/nssar.toml sampler`` on the extracted
+cells, on the commit that added the gate drive to the bench. The ff corners run at 1.98 V,
+tt at 1.8 V and ss at 1.62 V, and each corner runs once more at 1.98 V. The stress_v and
+forward_v columns come from the runs at 1.98 V, the others from the runs at each corner's
+own supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - HD3 low (dBc)
+     - HD3 middle (dBc)
+     - HD3 band edge (dBc)
+     - sfdr_db
+     - floor_db
+     - stress_v
+     - forward_v
+     - droop_pct
+   * - tt
+     - -118.2
+     - -115.3
+     - -111.9
+     - 110.8
+     - 101.2
+     - 1.9942
+     - 0.2057
+     - 16.68
+   * - ss_cold
+     - -95.9
+     - -87.0
+     - -77.1
+     - 77.1
+     - 101.9
+     - 1.9998
+     - 0.1810
+     - 15.27
+   * - ss_hot
+     - -90.9
+     - -92.8
+     - -92.4
+     - 90.9
+     - 102.3
+     - 1.9953
+     - 0.1894
+     - 15.22
+   * - ff_cold
+     - -114.6
+     - -108.0
+     - -99.2
+     - 99.2
+     - 101.7
+     - 1.9933
+     - 0.2337
+     - 19.27
+   * - ff_hot
+     - -79.8
+     - -92.2
+     - -94.1
+     - 79.8
+     - 101.1
+     - 1.9915
+     - 0.2462
+     - 20.03
+
+HD2 lies below -115 dBc at every tone and corner. At tt every harmonic lies below the
+bench's numerical floor, so the tt figures bound the distortion and do not measure it.
+The stretch row sampler_sfdr is met, at 77.1 dB at ss_cold against 66 dB, and
+sampler_junctions is met, at 0.2462 V at ff_hot against 0.3 V. sampler_stress is not met
+(section Stress).
+
+The record's prediction at tt is -114.0, -104.5 and -94.4 dBc for the three tones, and the
+bench's harmonics lie below it. At ss_cold the band edge reads -77.1 dBc against a
+predicted -94.4 dBc, and at ff_hot the low tone -79.8 dBc against -113.7 dBc, so the
+prediction does not bound the slow and hot corners.
+
+The bench reads the p side's main switch at 2126 ohm with the input at 0.892 V at tt. The
+device table gives 1917 ohm for 0.6 um near that input at the predicted drive of 1.640 V.
+In a rerun of the same deck at tt that kept its waveforms, the drive in that cycle reads
+1.552 V, for which the table gives 2078 ohm, 2.3 % below the bench.
+
+The gate drive droops by 14.7 % to 20.0 % after extraction over the ten runs, where the sizing's estimate is
+9.27 % and its rule 10 %. Charge sharing alone, from the extracted capacitances of
+layout/README.md, the device tables' gate and junction capacitances and the 167.4 fF of CB
+at tt, gives 1.580 V at an input of 1.70 V at tt, where the bench reads 1.500 V. The rest is
+lost through CHARGE in the first half nanosecond of sampling: assist raises the bottom
+plate with ``sample`` while the gate is still low, so boost rises above the supply while
+CHARGE still conducts. The design review records this as R27.
+
 Stress
 ------
 
-The rule of 1.98 V is not met. The main switch carries the boosted gate against the top
-plate, which holds the previous sample when sampling starts. The gate rises to the input
-plus the capacitor's voltage within a few hundred picoseconds, while the top plate follows
-the input through the switch's time constant, so the gate-source voltage briefly exceeds
-the capacitor's voltage by the step between samples. At the band edge and -1 dBFS that step
-is up to 0.27 V at 1.98 V, and the droop rule holds the capacitor's voltage above 90 % of
-the supply, so the two rules cannot both hold. The rail-held inner nodes are pushed about
-10 mV past the rails by the control edges, as the sampler's inverter alone is. The attempts
-in design/sampler_stress (``make sampler-stress``) give the figures, and the design
-review records the finding as R26.
+The rule of 1.98 V is not met. In the transient that ``switch`` runs on the schematic, the
+main switch carries the boosted gate against the top plate, which holds the previous
+sample when sampling starts. The gate rises to the input plus the capacitor's voltage
+within a few hundred picoseconds, while the top plate follows the input through the
+switch's time constant, so the gate-source voltage briefly exceeds the capacitor's voltage
+by the step between samples. At the band edge and -1 dBFS that step is up to 0.27 V at
+1.98 V, and the droop rule holds the capacitor's voltage above 90 % of the supply, so the
+two rules cannot both hold. The rail-held inner nodes are pushed about 10 mV past the
+rails by the control edges, as the sampler's inverter alone is. The attempts in
+design/sampler_stress (``make sampler-stress``) give the figures, and the design review
+records the finding as R26.
+
+In the sampler bench the extracted gate droops by 14.7 % or more, so the main switch reads
+at most 1.94 V between gate and source at 1.98 V, at ss_hot. There the largest stress is
+1.9998 V at ss_cold, between gate and source of ground and between drain and source of
+inverter_n. As ``sample`` rises, its edge couples through inverter_p and inverter_n
+into ``sample_b`` and lifts it 20 mV above the supply before it falls.

@@ -138,3 +138,57 @@ def test_a_missing_vector_is_refused(parameters):
     del waveforms["vectors"]["v(top_n)"]
     with pytest.raises(BenchError, match="top_n"):
         sampler.transfer(waveforms, parameters)
+
+
+def driven(parameters, droops=(0.10, 0.05)):
+    """Inputs that sweep the range and gates that droop linearly with the input, by side."""
+    waveforms = synthetic(parameters)
+    time = waveforms["time"]
+    vectors = waveforms["vectors"]
+    for side, droop in zip(sampler.SIDES, droops):
+        level = 0.9 + 0.8 * numpy.sin(2 * math.pi * time / time[-1] + (0 if side == "p" else math.pi))
+        vectors[f"v(in_{side})"] = level
+        vectors[f"v(xboot_{side}.gate)"] = level + 1.8 * (1 - droop * level / 1.7)
+    return waveforms
+
+
+def test_gate_drive_is_the_least_over_both_sides(parameters):
+    drive, level, droop = sampler.gate_drive(driven(parameters, (0.10, 0.05)), parameters)
+    assert level > 1.6
+    assert drive == pytest.approx(1.8 * (1 - 0.10 * level / 1.7), abs=1e-9)
+    assert droop == pytest.approx(0.10 * level / 1.7, abs=1e-9)
+    _, _, swapped = sampler.gate_drive(driven(parameters, (0.05, 0.10)), parameters)
+    assert swapped == pytest.approx(droop, abs=1e-3)
+
+
+def test_gate_drive_without_a_gate_is_refused(parameters):
+    waveforms = driven(parameters)
+    del waveforms["vectors"]["v(xboot_n.gate)"]
+    with pytest.raises(BenchError, match="xboot_n.gate"):
+        sampler.gate_drive(waveforms, parameters)
+
+
+def test_a_gate_below_its_input_is_refused(parameters):
+    waveforms = driven(parameters)
+    waveforms["vectors"]["v(xboot_p.gate)"] = waveforms["vectors"]["v(in_p)"] - 0.1
+    with pytest.raises(BenchError, match="gate drive"):
+        sampler.gate_drive(waveforms, parameters)
+
+
+def paired(parameters, levels):
+    """Inputs held per cycle at the given levels in turn, with 1 kohm of drop over a 1 uA current."""
+    waveforms = synthetic(parameters)
+    time = waveforms["time"]
+    cycle = numpy.floor(time / parameters["period"]).astype(int)
+    level = numpy.array(levels)[cycle % len(levels)]
+    waveforms["vectors"]["v(top_p)"] = level - 1e-3
+    waveforms["vectors"]["v(in_p)"] = level
+    waveforms["vectors"]["i(vprobe_p)"] = numpy.where(level < 0.9, 1e-6, 0.5e-6)
+    return waveforms
+
+
+def test_on_resistance_of_a_pair_about_mid_scale_reads_the_lower_in_either_order(parameters):
+    for levels in ((0.8924, 0.9076), (0.9076, 0.8924)):
+        resistance, level = sampler.on_resistance(paired(parameters, levels), parameters)
+        assert level == pytest.approx(0.8924 - 1e-3)
+        assert resistance == pytest.approx(1e3, rel=1e-6)

@@ -150,7 +150,9 @@ def on_resistance(waveforms, parameters):
     instants = cycles * parameters["period"] + opening(parameters) - TRACK_NS * 1e-9
     middle = numpy.interp(instants, time, vectors["v(vdd)"]) / 2
     source = numpy.interp(instants, time, vectors["v(in_p)"])
-    best = int(numpy.argmin(numpy.abs(source - middle)))
+    # The record's samples stand in pairs about mid-scale, so take the nearer to 1 mV and then the
+    # lower, or rounding in the run decides which of a pair is read.
+    best = min(range(len(source)), key=lambda index: (round(abs(source[index] - middle[index]), 3), source[index]))
     at = instants[best]
     drop = numpy.interp(at, time, vectors["v(in_p)"]) - numpy.interp(at, time, vectors["v(top_p)"])
     current = numpy.interp(at, time, vectors["i(vprobe_p)"])
@@ -160,6 +162,31 @@ def on_resistance(waveforms, parameters):
     if not resistance > 0:
         raise BenchError(f"the main switch reads {resistance:g} ohm at mid-scale, so its current has the wrong sense")
     return resistance, float(numpy.interp(at, time, vectors["v(top_p)"]))
+
+
+def gate_drive(waveforms, parameters):
+    """The least gate drive of either main switch over every record, read with the on-resistance, as
+    the gate less the input, with the input level where it falls and its droop from the supply."""
+    time, vectors = waveforms["time"], waveforms["vectors"]
+    cycles = parameters["warm"] + numpy.arange(len(TONES) * parameters["count"])
+    instants = cycles * parameters["period"] + opening(parameters) - TRACK_NS * 1e-9
+    if instants[-1] > time[-1]:
+        raise BenchError(f"the run ends at {time[-1] * 1e6:.3f} us, before the last gate drive")
+    least = None
+    for side in SIDES:
+        for vector in (f"v(xboot_{side}.gate)", f"v(in_{side})", "v(vdd)"):
+            if vector not in vectors:
+                raise BenchError(f"the waveform file holds no {vector}")
+        source = numpy.interp(instants, time, vectors[f"v(in_{side})"])
+        drive = numpy.interp(instants, time, vectors[f"v(xboot_{side}.gate)"]) - source
+        supply = numpy.interp(instants, time, vectors["v(vdd)"])
+        droop = 1 - drive / supply
+        worst = int(numpy.argmax(droop))
+        if not 0 < drive[worst] < 2 * supply[worst]:
+            raise BenchError(f"the main switch of side {side} reads a gate drive of {drive[worst]:g} V")
+        if least is None or droop[worst] > least[2]:
+            least = (float(drive[worst]), float(source[worst]), float(droop[worst]))
+    return least
 
 
 def figures(waveforms, parameters, devices):
@@ -186,6 +213,11 @@ def figures(waveforms, parameters, devices):
     resistance, level = on_resistance(waveforms, parameters)
     lines.append(f"main_ron_ohm = {fixed(resistance, 1)}")
     lines.append(f"main_ron_level_v = {fixed(level, 4)}")
+
+    drive, level, droop = gate_drive(waveforms, parameters)
+    lines.append(f"drive_least_v = {fixed(drive, 4)}")
+    lines.append(f"drive_level_v = {fixed(level, 4)}")
+    lines.append(f"droop_pct = {fixed(100 * droop, 2)}")
     return lines, tones, rows, worst
 
 
@@ -221,9 +253,10 @@ def main():
         lines, tones, rows, worst = figures(waveforms, parameters, devices)
         record = records.load(ROOT / "design" / "sizing.json")
         predicted = record["sampler"].get("predicted", {}).get(corner)
-        if predicted:
-            for tone in TONES:
-                lines.append(f"predicted_hd3_db_{tone} = {fixed(predicted['hd3_db'][tone], 2)}")
+        if not predicted:
+            raise BenchError(f"the record's sampler section predicts nothing at {corner}")
+        for tone in TONES:
+            lines.append(f"predicted_hd3_db_{tone} = {fixed(predicted['hd3_db'][tone], 2)}")
         (folder / "sampler.json").write_text(json.dumps(report(tones, rows, worst, corner, vdd), indent=1,
                                                         default=float) + "\n")
         (folder / DATA).unlink()

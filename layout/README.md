@@ -201,19 +201,19 @@ The `bottom` track ends in a via2 on a met3 tab of CB's bottom plate. `boost` cl
 
 The script draws fingers from the kit's least width, 0.42 um, to 20 um, 1 to 8 fingers, lengths from the kit's least to 2 um, and a CB of 2 um to 30 um a side. A size outside these, a transistor of the other polarity or of no generator, and a missing or unreadable size stop it with status 1 and a message that names the value. `tests/test_boot_layout.py` draws the sizes at each limit and fails those just past it.
 
-For the reference sizing the cell is 27.59 um wide and 10.40 um high, 287 um2. A main switch taller than the capacitor raises the row, so a main switch of 20 um in one finger makes the cell 25.55 um high. On the commit that added the cell, the sign-off's drc and lvs passed on main switches of 1 um to 20 um in 1 to 4 fingers, wherever a finger is at least 0.42 um wide, with a CB of 10 um, and on five main switches with each CB of 6, 8, 14 and 20 um.
+For the reference sizing, with a main switch of 0.6 um and a CB of 9 um, the cell is 25.23 um wide and 9.40 um high, 237.12 um2, as the sign-off reported it on the commit that added the sampler's gate drive to its bench. A main switch taller than the capacitor raises the row. On the commit that added the cell, a main switch of 20 um in one finger made the cell 25.55 um high, and the sign-off's drc and lvs passed on main switches of 1 um to 20 um in 1 to 4 fingers, wherever a finger is at least 0.42 um wide, with a CB of 10 um, and on five main switches with each CB of 6, 8, 14 and 20 um.
 
 ### Extraction
 
-`signoff extract signoff/nssar.toml nssar_boot` writes the extracted netlist to `build/extracted/nssar_boot.spice`. The wiring capacitance of a net is the sum of every capacitor in that netlist that touches it. For the reference sizing, on the commit that added the cell, it reads as below.
+`signoff extract signoff/nssar.toml nssar_boot` writes the extracted netlist to `build/extracted/nssar_boot.spice`. The wiring capacitance of a net is the sum of every capacitor in that netlist that touches it. For the reference sizing, on the commit that added the sampler's gate drive to its bench, it reads as below.
 
-| net | wiring (fF) |
-| --- | --- |
-| `gate` | 7.52 |
-| `boost` | 6.04 |
-| `bottom` | 10.32 |
+| net | wiring (fF) | to `boost` | to `bottom` | to `pass_gate` | to `vss` | to `vdd` |
+| --- | --- | --- | --- | --- | --- | --- |
+| `gate` | 6.72 | 1.61 | 1.45 | 1.05 | 1.92 | 0.40 |
+| `boost` | 6.00 | | 0.45 | 0.40 | 3.07 | 0.45 |
+| `bottom` | 9.91 | 0.45 | | 2.23 | 4.18 | 0.27 |
 
-Of the wiring on `gate`, 1.63 fF lies to `boost` and 1.39 fF to `bottom`, which follow `gate` while the switch conducts.
+The rest, 0.3 fF or less on each net, lies to `in`, `top`, `sample` and `sample_b`. The capacitance from `boost` to `vss` includes the east n-well, which Magic extracts at 120 aF/um2. `gate` and `boost` are joined through PASS while the switch conducts, so the capacitance between them takes no charge from CB, and the capacitance to `bottom` sits beside CB. Before layout the sizing assumes 6 fF of wiring on the two nets together. In this extraction 7.6 fF of it lies to nets other than the two and `bottom`.
 
 ## Guard ring check
 
