@@ -395,8 +395,10 @@ the part stands on the list of open items.
        sampling: assist raises the bottom plate with the sample control while the gate is
        still low, so boost rises above the supply while charge still conducts.
      - medium
-     - Not fixed. A capacitor that held 10 % after extraction would raise the main
-       switch's gate-source in the bench by about 0.1 V, past 1.98 V (R26). The droop
+     - Not fixed. More drive, from a larger capacitor or from a charge device that
+       conducts less backward, raises the main switch's gate-source in the bench by as
+       much. It reads 1.936 V at ss_hot and 1.98 V now, and a capacitor that held 10 %
+       after extraction would add about 0.1 V (R26). The droop
        costs settling margin and linearity: with the bench's least drive at
        ss_hot, 1.374 V, at every input level, the device tables leave 192 uV of a
        full-scale step against the settling rule's 306.5 uV, and sampler_sfdr is met.
