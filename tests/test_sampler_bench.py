@@ -1,3 +1,4 @@
+import copy
 import math
 
 import numpy
@@ -192,3 +193,56 @@ def test_on_resistance_of_a_pair_about_mid_scale_reads_the_lower_in_either_order
         resistance, level = sampler.on_resistance(paired(parameters, levels), parameters)
         assert level == pytest.approx(0.8924 - 1e-3)
         assert resistance == pytest.approx(1e3, rel=1e-6)
+
+
+@pytest.mark.parametrize("offset, accepted", [(1e-6, True), (-1e-6, False)])
+def test_gate_drive_just_above_and_below_its_input(parameters, offset, accepted):
+    waveforms = driven(parameters)
+    waveforms["vectors"]["v(xboot_p.gate)"] = waveforms["vectors"]["v(in_p)"] + offset
+    if accepted:
+        drive, _, _ = sampler.gate_drive(waveforms, parameters)
+        assert drive == pytest.approx(offset, abs=1e-12)
+    else:
+        with pytest.raises(BenchError, match="gate drive"):
+            sampler.gate_drive(waveforms, parameters)
+
+
+@pytest.mark.parametrize("offset, accepted", [(-1e-6, True), (1e-6, False)])
+def test_gate_drive_just_below_and_above_twice_the_supply(parameters, offset, accepted):
+    waveforms = driven(parameters, (-0.5, -0.5))
+    waveforms["vectors"]["v(xboot_p.gate)"] = waveforms["vectors"]["v(in_p)"] + 3.6 + offset
+    waveforms["vectors"]["v(xboot_n.gate)"] = waveforms["vectors"]["v(in_n)"] + 3.6 + offset
+    if accepted:
+        drive, _, droop = sampler.gate_drive(waveforms, parameters)
+        assert drive == pytest.approx(3.6 + offset, abs=1e-9) and droop == pytest.approx(-1.0, abs=1e-6)
+    else:
+        with pytest.raises(BenchError, match="gate drive"):
+            sampler.gate_drive(waveforms, parameters)
+
+
+def test_gate_drive_of_a_run_that_ends_early_is_refused(parameters):
+    waveforms = driven(parameters)
+    keep = waveforms["time"] < waveforms["time"][-1] * 0.9
+    waveforms["time"] = waveforms["time"][keep]
+    waveforms["vectors"] = {name: values[keep] for name, values in waveforms["vectors"].items()}
+    with pytest.raises(BenchError, match="ends"):
+        sampler.gate_drive(waveforms, parameters)
+
+
+def test_predicted_lines_of_the_corner(record):
+    lines = sampler.predicted(record, "tt")
+    expected = record["sampler"]["predicted"]["tt"]["hd3_db"]
+    assert lines == [f"predicted_hd3_db_{tone} = {expected[tone]:.2f}" for tone in sampler.TONES]
+
+
+@pytest.mark.parametrize("garble", [
+    lambda data: data["sampler"]["predicted"].pop("tt"),
+    lambda data: data["sampler"].pop("predicted"),
+    lambda data: data["sampler"]["predicted"]["tt"]["hd3_db"].pop("middle"),
+    lambda data: data["sampler"]["predicted"]["tt"]["hd3_db"].update(low="loud"),
+])
+def test_a_record_without_the_corner_prediction_is_refused(record, garble):
+    data = copy.deepcopy(record)
+    garble(data)
+    with pytest.raises(BenchError, match="tt"):
+        sampler.predicted(data, "tt")

@@ -139,6 +139,11 @@ def transfer(waveforms, parameters):
     return found
 
 
+def tracking(parameters, cycles):
+    """The instants, TRACK_NS before each opening, at which the main switch is read while it tracks."""
+    return cycles * parameters["period"] + opening(parameters) - TRACK_NS * 1e-9
+
+
 def on_resistance(waveforms, parameters):
     """The main switch's on-resistance of the p side near mid-scale, from its current while it tracks."""
     time, vectors = waveforms["time"], waveforms["vectors"]
@@ -147,7 +152,7 @@ def on_resistance(waveforms, parameters):
             raise BenchError(f"the waveform file holds no {vector}")
     record_index = TONES.index("band_edge")
     cycles = parameters["warm"] + record_index * parameters["count"] + numpy.arange(parameters["count"])
-    instants = cycles * parameters["period"] + opening(parameters) - TRACK_NS * 1e-9
+    instants = tracking(parameters, cycles)
     middle = numpy.interp(instants, time, vectors["v(vdd)"]) / 2
     source = numpy.interp(instants, time, vectors["v(in_p)"])
     # The record's samples stand in pairs about mid-scale, so take the nearer to 1 mV and then the
@@ -168,8 +173,7 @@ def gate_drive(waveforms, parameters):
     """The least gate drive of either main switch over every record, read with the on-resistance, as
     the gate less the input, with the input level where it falls and its droop from the supply."""
     time, vectors = waveforms["time"], waveforms["vectors"]
-    cycles = parameters["warm"] + numpy.arange(len(TONES) * parameters["count"])
-    instants = cycles * parameters["period"] + opening(parameters) - TRACK_NS * 1e-9
+    instants = tracking(parameters, parameters["warm"] + numpy.arange(len(TONES) * parameters["count"]))
     if instants[-1] > time[-1]:
         raise BenchError(f"the run ends at {time[-1] * 1e6:.3f} us, before the last gate drive")
     least = None
@@ -239,6 +243,17 @@ def report(tones, rows, worst, corner, vdd):
     return data
 
 
+def predicted(record, corner):
+    """The third harmonics that the record's sampler section predicts at the corner."""
+    found = record["sampler"].get("predicted", {}).get(corner)
+    if not found:
+        raise BenchError(f"the record's sampler section predicts nothing at {corner}")
+    try:
+        return [f"predicted_hd3_db_{tone} = {fixed(float(found['hd3_db'][tone]), 2)}" for tone in TONES]
+    except (KeyError, TypeError, ValueError):
+        raise BenchError(f"the record's sampler section holds no third harmonic of each tone at {corner}") from None
+
+
 def main():
     try:
         folder = Path(environment("SIGNOFF_DIR"))
@@ -252,11 +267,7 @@ def main():
             raise BenchError(str(error)) from None
         lines, tones, rows, worst = figures(waveforms, parameters, devices)
         record = records.load(ROOT / "design" / "sizing.json")
-        predicted = record["sampler"].get("predicted", {}).get(corner)
-        if not predicted:
-            raise BenchError(f"the record's sampler section predicts nothing at {corner}")
-        for tone in TONES:
-            lines.append(f"predicted_hd3_db_{tone} = {fixed(predicted['hd3_db'][tone], 2)}")
+        lines += predicted(record, corner)
         (folder / "sampler.json").write_text(json.dumps(report(tones, rows, worst, corner, vdd), indent=1,
                                                         default=float) + "\n")
         (folder / DATA).unlink()
