@@ -4,6 +4,7 @@ import json
 import math
 import re
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -50,19 +51,31 @@ DEVICE_NODES = network.NODES + ("comparator",)
 UNIT_DECK = Path(__file__).resolve().parent / "decks" / "unit_caps.spice"
 
 
-# The comparator aims at two thirds of its noise row at its noisiest corner, and its
-# decision gets a quarter of each decision's share of the conversion. The extracted cell
-# decided up to 8 % slower than the model with its wiring estimates, so the model is held
-# to 85 % of that share.
-NOISE_AIM = 2.0 / 3.0
+# The model read 10 % below a transient whose noise was held for 25 ps, at ff_hot and 0 V, so
+# the comparator aims at its model's figure times MODEL_LOW within NOISE_MARGIN of the noise
+# row, at the noisiest corner and common mode. The margin covers the bench's statistics and
+# the 125 C crossings of the supplies. Each decision gets a quarter of its share of the
+# conversion. The extracted cell decided up to 8 % slower than the model with its wiring
+# estimates, so the model is held to 85 % of that share.
+MODEL_LOW = 1.10
+NOISE_MARGIN = 0.85
+NOISE_AIM = NOISE_MARGIN / MODEL_LOW
 DECISION_SHARE = 0.25
 DECISION_MARGIN = 0.85
 NOISIEST = "ff_hot"
 DECIDING = "ss_cold"
 RESET_NS = 2.0
-CAPACITOR_WIDTHS_UM = (1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0)
 TAIL_LENGTHS_UM = (0.6, 0.5, 0.45, 0.4, 0.35, 0.3)
 TAIL_WIDTH_UM = 1.0
+
+# The core scale multiplies the widths of these devices, and the input pair's fingers too.
+# The clock inverter, the buffers and the ready gate keep their sizes.
+SCALES = (1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0)
+SCALED = ("input", "tail", "capacitor", "latch_p", "latch_n", "reset")
+
+# Scales are screened two at a time, because one screening runs a single ngspice deck for
+# most of its time.
+SIDE_BY_SIDE = 2
 
 
 def _fet(kind, w, l, fingers=1):
@@ -79,6 +92,8 @@ COMPARATOR_DEVICES = {
     "buffer_n": _fet("nfet_01v8", 0.42, 0.15), "ready_p": _fet("pfet_01v8", 0.84, 0.15),
     "ready_n": _fet("nfet_01v8", 0.84, 0.15),
 }
+# integration capacitor at scale 1
+CAPACITOR_WIDTH_UM = 2.5
 CAPACITOR_LENGTH_UM = 2.0
 
 
@@ -525,57 +540,76 @@ def loop_figures(spec, final):
     return {"sndr_db": round(sndr, 3), "supply_v": where["vdd"], "noise_uv": round(noise * 1e6, 2)}
 
 
-def comparator_devices(capacitor_um, tail_um):
-    return dict(COMPARATOR_DEVICES, capacitor=_fet("pfet_01v8", capacitor_um, CAPACITOR_LENGTH_UM),
-                tail=_fet("pfet_01v8", TAIL_WIDTH_UM, tail_um))
+def comparator_devices(scale, tail_um):
+    """The comparator's devices at a core scale and tail length."""
+    devices = dict(COMPARATOR_DEVICES, capacitor=_fet("pfet_01v8", CAPACITOR_WIDTH_UM, CAPACITOR_LENGTH_UM),
+                   tail=_fet("pfet_01v8", TAIL_WIDTH_UM, tail_um))
+    for role in SCALED:
+        device = devices[role]
+        fingers = device["fingers"] * scale if role == "input" else device["fingers"]
+        if abs(fingers - round(fingers)) > 1e-9:
+            raise SizeError(f"a scale of {scale:g} gives the {role} device {fingers:g} fingers")
+        devices[role] = dict(device, w_um=round(device["w_um"] * scale, 4), fingers=int(round(fingers)))
+    return devices
+
+
+def screen_scale(scale, spec, decision_aim, kit_folder, folder):
+    """The longest tail that decides in time at a scale, each tail first at the slowest corner alone, and the
+    model's figures for it at the corner that it finds noisiest."""
+    tried = []
+    for tail in TAIL_LENGTHS_UM:
+        devices = comparator_devices(scale, tail)
+        slowest = comparators.predict(devices, spec, kit_folder, folder, names=(DECIDING,), noisy=False)
+        figures = {"scale": scale, "tail_um": tail, "decision_ns": slowest[DECIDING]["decision_ns"],
+                   "noise_uv": None}
+        tried.append(figures)
+        if figures["decision_ns"] <= decision_aim:
+            noisiest = comparators.predict(devices, spec, kit_folder, folder, names=(NOISIEST,))
+            figures["noise_uv"] = noisiest[NOISIEST]["noise_uv"]
+            return tried, devices, noisiest
+    return tried, None, None
 
 
 def size_comparator(spec, phases, allowed_ff, kit_folder, folder):
-    """The longest tail and, for it, the narrowest integration capacitor that meet the noise aim at
-    every corner and the decision budget at the slowest.
+    """The least core scale, and at it the longest tail, that meets the noise aim at every corner and
+    common mode and the decision aim at the slowest corner.
 
-    A longer tail draws less current, which keeps the input pair nearer weak inversion and costs
-    less noise, but integrates more slowly. Each candidate runs first at the corner that the
-    model finds noisiest, then at the slowest, and all five corners run only for one that meets
-    both. A shorter tail never needs a narrower capacitor, so the search of each tail starts at
-    the width where the last one stopped. The input capacitance in reset must stay within what
-    c_p allows.
+    At each scale the tails run from the longest, each first at the slowest corner alone, and
+    the first that decides in time runs at the corner that the model finds noisiest. A shorter
+    tail draws more current and is never quieter, so a scale whose first tail in time misses
+    the noise aim there is left for the next. One that meets it runs at the other four
+    corners too. Scales are screened SIDE_BY_SIDE at a time, and the first in order that meets
+    both aims is taken. The input capacitance in reset must stay within what c_p allows.
     """
     aim_uv = NOISE_AIM * spec["figures"]["comparator_noise_uv"]
     decision_budget = DECISION_SHARE * phases["convert"] / spec["bits"]
     decision_aim = DECISION_MARGIN * decision_budget
     tried = []
-    start = 0
-    for tail in TAIL_LENGTHS_UM:
-        for index in range(start, len(CAPACITOR_WIDTHS_UM)):
-            width = CAPACITOR_WIDTHS_UM[index]
-            devices = comparator_devices(width, tail)
-            noisiest = comparators.predict(devices, spec, kit_folder, folder, names=(NOISIEST,))
-            figures = {"tail_um": tail, "capacitor_um": width, "noise_uv": noisiest[NOISIEST]["noise_uv"],
-                       "decision_ns": None}
-            tried.append(figures)
-            if figures["noise_uv"] > aim_uv:
+    for start in range(0, len(SCALES), SIDE_BY_SIDE):
+        batch = SCALES[start:start + SIDE_BY_SIDE]
+        folders = [Path(folder) / f"scale_{scale:g}" for scale in batch]
+        with ThreadPoolExecutor(len(batch)) as pool:
+            screened = list(pool.map(screen_scale, batch, [spec] * len(batch), [decision_aim] * len(batch),
+                                     [kit_folder] * len(batch), folders))
+        for scale, where, (entries, devices, noisiest) in zip(batch, folders, screened):
+            tried += entries
+            if devices is None or entries[-1]["noise_uv"] > aim_uv:
                 continue
-            start = index
-            slowest = comparators.predict(devices, spec, kit_folder, folder, names=(DECIDING,))
-            figures["decision_ns"] = slowest[DECIDING]["decision_ns"]
-            if figures["decision_ns"] > decision_aim:
-                break
-            predicted = comparators.predict(devices, spec, kit_folder, folder)
-            figures["noise_uv"] = max(corner["noise_uv"] for corner in predicted.values())
-            if figures["noise_uv"] <= aim_uv:
-                input_ff = max(corner["input_ff"] for corner in predicted.values())
-                if input_ff > allowed_ff:
-                    raise SizeError(f"the comparator's input capacitance of {input_ff:.1f} fF exceeds the "
-                                    f"{allowed_ff:.1f} fF that c_p allows")
-                return {"devices": devices, "tried": tried, "aim_uv": aim_uv, "allowed_ff": allowed_ff,
-                        "decision_budget_ns": decision_budget, "decision_aim_ns": decision_aim,
-                        "predicted": predicted}
-        else:
-            raise SizeError(f"no integration capacitor up to {CAPACITOR_WIDTHS_UM[-1]:g} um brings the predicted "
-                            f"comparator noise to {aim_uv:.0f} uV with a tail of {tail:g} um")
-    raise SizeError(f"no tail down to {TAIL_LENGTHS_UM[-1]:g} um decides within {decision_aim:.2f} ns at "
-                    f"{DECIDING} with the noise at {aim_uv:.0f} uV")
+            others = [name for name in comparators.corners(spec) if name != NOISIEST]
+            found = dict(noisiest, **comparators.predict(devices, spec, kit_folder, where, names=others))
+            predicted = {name: found[name] for name in comparators.corners(spec)}
+            entries[-1]["noise_uv"] = max(corner["noise_uv"] for corner in predicted.values())
+            if entries[-1]["noise_uv"] > aim_uv:
+                continue
+            input_ff = max(corner["input_ff"] for corner in predicted.values())
+            if input_ff > allowed_ff:
+                raise SizeError(f"the comparator's input capacitance of {input_ff:.1f} fF at scale {scale:g} "
+                                f"exceeds the {allowed_ff:.1f} fF that c_p allows")
+            return {"devices": devices, "scale": scale, "tried": tried, "aim_uv": aim_uv,
+                    "allowed_ff": allowed_ff, "decision_budget_ns": decision_budget,
+                    "decision_aim_ns": decision_aim, "predicted": predicted}
+    raise SizeError(f"no scale up to {SCALES[-1]:g} brings the predicted comparator noise to {aim_uv:.0f} uV at "
+                    f"every corner with a tail that decides within {decision_aim:.2f} ns at {DECIDING}")
 
 
 def describe(item):
@@ -641,16 +675,23 @@ def comparator_record(sized, data, spec):
     step = spec["figures"]["comparator_kickback_uv"]
     return {
         "devices": sized["devices"],
+        "scale": sized["scale"],
         "reset_ns": RESET_NS,
         "kickback": {"load_on_g_ff": round(load, 2), "step_uv": step, "charge_ac": round(load * step * 1e-3, 2)},
         "noise_aim_uv": round(sized["aim_uv"], 1),
         "decision_budget_ns": round(sized["decision_budget_ns"], 3),
         "decision_aim_ns": round(sized["decision_aim_ns"], 3),
         "input_allowed_ff": round(sized["allowed_ff"], 2),
-        "model": {"gamma": comparators.GAMMA, "latch_v": comparators.LATCH_V,
-                  "common_mode_v": comparators.COMMON_MODE_V, "hold_v": comparators.HOLD_V,
-                  "wiring_ff": comparators.WIRING_FF},
+        "model": {"latch_v": comparators.LATCH_V, "common_mode_v": comparators.COMMON_MODE_V,
+                  "hold_v": comparators.HOLD_V, "wiring_ff": comparators.WIRING_FF,
+                  "noise_common_modes_v": list(comparators.COMMON_MODES_V),
+                  "sensing_gain": comparators.SENSING_GAIN, "charge_ac": round(comparators.CHARGE_C * 1e18, 3),
+                  "opening_share": comparators.OPENING_SHARE},
         "predicted": {corner: {"noise_uv": round(figures["noise_uv"], 1),
+                               "common_modes": {f"{entry['common_mode_v']:g}": {
+                                   "noise_uv": round(entry["noise_uv"], 1),
+                                   "shares": {name: round(share, 4) for name, share in entry["shares"].items()}}
+                                   for entry in figures["common_modes"]},
                                "gm_us": round(1e6 * figures["gm"], 2),
                                "current_ua": round(1e6 * figures["current"], 3),
                                "integration_ns": round(1e9 * figures["integration_s"], 4),
@@ -720,21 +761,32 @@ def report(result):
               f"  every seed meets both rows with c_p grown by {grow} (steps of {room['step_ff']:.2f} fF)", ""]
 
     sized = result["comparator"]
-    capacitor = sized["devices"]["capacitor"]
+    devices = sized["devices"]
+    common_modes = comparators.COMMON_MODES_V
     lines += ["comparator",
-              f"  StrongARM latch with a PMOS input pair, integration capacitor {capacitor['w_um']:g} by "
-              f"{capacitor['l_um']:g} um, tail {sized['devices']['tail']['w_um']:g} by "
-              f"{sized['devices']['tail']['l_um']:g} um",
-              f"  aim {sized['aim_uv']:.0f} uV at every corner, decision within {sized['decision_aim_ns']:.2f} ns "
-              f"at {DECIDING} in the model",
-              "  tried (tail um, capacitor um, noise uV, decision ns): " + ", ".join(
-                  f"({tried['tail_um']:g}, {tried['capacitor_um']:g}, {tried['noise_uv']:.0f}, "
-                  + (f"{tried['decision_ns']:.2f})" if tried["decision_ns"] is not None else "-)")
+              f"  StrongARM latch with a PMOS input pair at core scale {sized['scale']:g}: input pair "
+              f"{devices['input']['w_um']:g} um in {devices['input']['fingers']} fingers, integration capacitor "
+              f"{devices['capacitor']['w_um']:g} by {devices['capacitor']['l_um']:g} um, tail "
+              f"{devices['tail']['w_um']:g} by {devices['tail']['l_um']:g} um",
+              f"  aim {sized['aim_uv']:.0f} uV at every corner and common mode of g, decision within "
+              f"{sized['decision_aim_ns']:.2f} ns at {DECIDING} in the model",
+              "  tried (scale, tail um, decision ns, noise uV): " + ", ".join(
+                  f"({tried['scale']:g}, {tried['tail_um']:g}, {tried['decision_ns']:.2f}, "
+                  + (f"{tried['noise_uv']:.0f})" if tried["noise_uv"] is not None else "-)")
                   for tried in sized["tried"]),
-              f"  {'corner':<9}{'noise uV':>10}{'gm uS':>8}{'T ns':>8}{'C_in fF':>9}{'decision ns':>13}"]
+              f"  {'corner':<9}{'noise uV':>10}" + "".join(f"{f'at {common:g} V':>10}" for common in common_modes)
+              + f"{'gm uS':>8}{'T ns':>8}{'C_in fF':>9}{'decision ns':>13}"]
     for corner, figures in sized["predicted"].items():
-        lines.append(f"  {corner:<9}{figures['noise_uv']:10.1f}{1e6 * figures['gm']:8.1f}"
-                     f"{1e9 * figures['integration_s']:8.3f}{figures['input_ff']:9.2f}{figures['decision_ns']:13.3f}")
+        lines.append(f"  {corner:<9}{figures['noise_uv']:10.1f}"
+                     + "".join(f"{entry['noise_uv']:10.1f}" for entry in figures["common_modes"])
+                     + f"{1e6 * figures['gm']:8.1f}{1e9 * figures['integration_s']:8.3f}"
+                     f"{figures['input_ff']:9.2f}{figures['decision_ns']:13.3f}")
+    lines += ["  shares of the variance in % at the noisier common mode",
+              f"  {'corner':<9}" + "".join(f"{group:>9}" for group in comparators.GROUPS)]
+    for corner, figures in sized["predicted"].items():
+        noisier = max(figures["common_modes"], key=lambda entry: entry["noise_uv"])
+        lines.append(f"  {corner:<9}" + "".join(f"{100 * noisier['shares'][group]:9.1f}"
+                                               for group in comparators.GROUPS))
     lines += [f"  input capacitance allowed by c_p {sized['allowed_ff']:.1f} fF, decision budget "
               f"{sized['decision_budget_ns']:.2f} ns at {DECIDING}", ""]
 

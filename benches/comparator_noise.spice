@@ -36,9 +36,12 @@ op
 let hold_current = i(vhold)
 let x_level = v(x_p)
 print hold_current x_level
-noise v(x_p,x_n) vd dec 20 @FIRST@ @LAST@
+@BIASES@
+noise v(x_p,x_n) vd dec 20 @FIRST@ @LAST@ 1
 setplot noise1
 wrdata @DATA@ inoise_spectrum onoise_spectrum
+set filetype=ascii
+write @RAW@
 alter vd acmag=0
 alter vreset_g acmag=1
 ac lin 1 1meg 1meg

@@ -22,7 +22,10 @@ noise with ngspice's trrandom sources in place of trnoise, which does not follow
 this machine. That change was not reviewed. The sampler, nssar_boot, follows the plan, and
 R26 records where its stress rule and droop rule meet, and R27 the droop after extraction. Its bench is a deck with a post
 script rather than a command, because a command bench receives one cell's netlist and the
-bench needs the extracted core as its load. That change was not reviewed either. Each row gives the failing case, its severity,
+bench needs the extracted core as its load. That change was not reviewed either. The change of
+the comparator's noise bench, its noise model and its sizing (R33) was reviewed by one
+reviewer who had only the requirements and the changed plan and ran a small comparator of
+its own. Its findings are R34 to R41. Each row gives the failing case, its severity,
 the fix, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and
 the part stands on the list of open items.
 
@@ -404,3 +407,83 @@ the part stands on the list of open items.
        full-scale step against the settling rule's 306.5 uV, and sampler_sfdr is met.
      - The sampler bench prints drive_least_v and droop_pct at every corner
        (doc/nssar_boot.rst, section Results). No row or test holds the droop.
+   * - R33
+     - With every device's noise along the cycle, the extracted comparator read 328 uV at
+       ff_hot and 0 V with noise held for 25 ps. The model of ``size`` counted the input
+       pair alone and predicted 192 uV.
+     - high
+     - The model counts every device. The core is scaled by 2.
+     - The comparator bench and its rows at every corner, comparator_noise_hot_supplies
+       (doc/nssar_comp.rst, section Results).
+   * - R34
+     - A noise source held for a step passes little above half its inverse, while the reset
+       and the regenerating latch settle within tens of picoseconds. On the cell before the
+       resize, at ff_hot and 0 V with 540 decisions, the bench read 276, 282, 304 and
+       328 uV with steps of 0.2, 0.1, 0.05 and 0.025 ns, so a cell that misses the row can
+       pass it.
+     - high
+     - Steps of 0.2 ns, which read as 0.1 ns within the fit's error at half the CPU time,
+       and a sizing aim that takes the model 10 % below the 25 ps reading and keeps 15 % of
+       margin. Not fixed: the bench still reads low by about the difference above.
+     - The bench's static case, which sums each device's density through its own gain with
+       the held steps' sinc^2, and the step study above. No row holds the convergence.
+   * - R35
+     - A fit of 144 decisions has a standard error of about 12 %, so a cell near 330 uV can
+       read under 300 uV. Both common modes drew the same sequences, so their larger figure
+       gained little.
+     - medium
+     - The inputs sit at 0.5, 1 and 1.5 times the predicted noise, near where a decision
+       tells most about the width. The second common mode declares its sources in the reverse
+       order, so that each device draws another sequence. The sizing keeps 15 % of margin.
+       Not fixed: the row takes the fitted figure, not an upper bound.
+     - ``test_input_levels_surround_the_trip_point``,
+       ``test_envelope_netlist_repeats_each_cycle``; the bench prints each fit's standard
+       error.
+   * - R36
+     - At ss_cold the latch regenerates about 6 ns after the clock edge, where the bias
+       instants were 0.25 ns apart, so a device's density could change between two of them.
+     - medium
+     - The bias instants are 50 ps apart from 0.3 ns before the edge until 0.3 ns past the
+       noiseless decision at each corner.
+     - ``test_bias_instants_are_dense_from_the_reset_to_the_decision``
+   * - R37
+     - The decision time, the trip point and the noise follow the integration method and the
+       largest step. The noiseless trip search first ran with steps up to 0.5 ns and found
+       a false second crossing at 0 V.
+     - medium
+     - Every decision run uses ngspice's default trapezoidal method. The noisy runs step at
+       most the noise step of 0.2 ns and the noiseless ones 50 ps, since a noiseless sweep
+       with 0.2 ns steps also found a false second crossing at ff_cold.
+     - The deck templates under benches/. No test varies the step.
+   * - R38
+     - A charge injected across both devices of a matched pair moves no differential output,
+       so a model that injects per group loses their noise, and a reset counted both as
+       kT/C and as channel noise counts it twice.
+     - medium
+     - The model injects on each net of the n side and takes the p side as its negative,
+       checks both the symmetry and the linearity in every run, and counts each reset
+       device as kT times its node's capacitance only.
+     - ``test_a_charge_that_is_not_linear_or_not_symmetric_fails``,
+       ``test_budget_counts_a_reset_as_kt_over_c_and_a_latch_device_across_its_channel``
+   * - R39
+     - A behavioural source that multiplies a trrandom source aborted with a time step too
+       small in a test circuit of the reviewer's, and a run that aborts invites another
+       seed.
+     - low
+     - An aborted run fails the bench, and the seed is the header's. No run of the project
+       has aborted.
+     - ``simulate`` in bazshapesizer/benches/ngspice.py fails on any ngspice error. No test
+       plants an abort.
+   * - R40
+     - Two common modes of every device's noise at the five corners and two crossings do
+       not fit the comparator's CI allowance of 8 CPU-minutes.
+     - medium
+     - Not fixed. The bench keeps 144 decisions a common mode and no more (signoff/budget.rst).
+     - signoff/budget.rst
+   * - R41
+     - A larger core raises the kickback, and an aim of 0.8 of the noise row covers a
+       model error of 20 % where the agreement row allows 30 %.
+     - medium
+     - The aim follows from the model's measured error (R34). The kickback row runs at every
+       corner on the resized cell.
+     - comparator_kickback, ``test_search_takes_the_first_scale_that_meets_both_aims``

@@ -65,41 +65,12 @@ def test_fill_refuses_an_empty_field():
         bench.fill("a @X@ @Y@", {"X": 1})
 
 
-def test_white_density_is_the_mean_in_the_band():
-    frequency = numpy.logspace(6, 10, 41)
-    density = numpy.where(frequency < 1e7, 3e-8, 1e-8)
-    assert bench.white_density(frequency, density) == pytest.approx(1e-16)
-
-
-def test_white_density_refuses_a_sloped_band():
-    frequency = numpy.logspace(6, 10, 41)
-    density = 1e-8 * (1e8 / frequency) ** 0.2
-    with pytest.raises(BenchError, match="varies"):
-        bench.white_density(frequency, density)
-
-
-@pytest.mark.parametrize("spread, flat", [(1.29, True), (1.31, False)])
-def test_white_density_spread_just_inside_and_past_its_limit(spread, flat):
-    frequency = numpy.logspace(6, 10, 41)
-    density = numpy.where(frequency > 5e8, 1e-8 * math.sqrt(spread), 1e-8)
-    if flat:
-        assert bench.white_density(frequency, density) > 0
-    else:
-        with pytest.raises(BenchError, match="varies"):
-            bench.white_density(frequency, density)
-
-
-def test_white_density_needs_the_band():
-    with pytest.raises(BenchError, match="fewer than three"):
-        bench.white_density(numpy.logspace(3, 7, 20), numpy.full(20, 1e-8))
-
-
 def test_expected_variance_of_an_rc_by_hand():
     # a white density S through a first-order low pass of corner fc gives S pi fc / 2
     frequency = numpy.logspace(0, 13, 20001)
     corner = 1e8
     gain = 1.0 / numpy.sqrt(1 + (frequency / corner) ** 2)
-    variance = bench.expected_variance(frequency, numpy.full(frequency.size, 1e-8), 1e-8 * gain, 1e-16, 1e-13)
+    variance = bench.expected_variance(frequency, gain ** 2, 1e-16, 1e-13)
     assert variance == pytest.approx(1e-16 * math.pi * corner / 2, rel=2e-3)
 
 
@@ -173,8 +144,8 @@ def test_load_on_g_is_in_farads(record):
 
 
 def test_input_levels_cycle_through_the_set():
-    levels = bench.input_levels((0, 100, -100), 2)
-    assert levels == pytest.approx([0.0, 1e-4, -1e-4, 0.0, 1e-4, -1e-4])
+    levels = bench.input_levels(1e-4, 2)
+    assert levels == pytest.approx([1e-4 * level for level in bench.LEVEL_SIGMAS] * 2)
 
 
 def test_input_sources_hold_each_level_for_a_period():
@@ -280,7 +251,7 @@ def test_static_case_catches_a_factor_of_two(tmp_path, scale, agrees):
     measured = bench.sampled_variance(time, value, step, 2e-8)
     frequency = numpy.logspace(3, 12, 9001)
     gain = 1.0 / numpy.sqrt(1 + (2 * math.pi * frequency * ohm * farad) ** 2)
-    expected = bench.expected_variance(frequency, numpy.ones(frequency.size), gain, density, step)
+    expected = bench.expected_variance(frequency, gain ** 2, density, step)
     error = 100.0 * abs(math.sqrt(measured / expected) - 1.0)
     assert (error <= bench.STATIC_LIMIT_PCT) == agrees, error
 
@@ -288,3 +259,77 @@ def test_static_case_catches_a_factor_of_two(tmp_path, scale, agrees):
 def test_decisions_per_second_by_hand(record):
     # six decisions in every 250 ns
     assert bench.decisions_per_second(record) == pytest.approx(24e6)
+
+
+def test_node_names_ports_rails_and_inner_nets():
+    ports = ["g_p", "g_n", "clk", "out_p", "out_n", "ready", "vdd", "vss"]
+    assert bench.node("g_p", ports, "xdut", "1") == "g_p1"
+    assert bench.node("vdd", ports, "xdut", "1") == "vdd"
+    assert bench.node("clk", ports, "xdut", "1") == "clk"
+    assert bench.node("tail", ports, "xdut", "1") == "xdut1.tail"
+    assert bench.node("x_p", ports + ["x_p"]) == "x_p"
+
+
+def test_bias_instants_are_dense_from_the_reset_to_the_decision():
+    times = bench.bias_instants(7.5, 3.0)
+    assert times[0] == 0.0 and times[-1] < 7.5
+    assert numpy.all(numpy.diff(times) > 0)
+    # the reset's last 0.3 ns before the edge, and the cycle until 0.3 ns past the decision
+    assert numpy.all(numpy.diff(times[times <= 3.3]) <= bench.DENSE_NS + 1e-9)
+    assert numpy.sum(times > 7.2) >= 5
+    assert numpy.max(numpy.diff(times[(times > 3.3) & (times < 7.2)])) == pytest.approx(bench.SPARSE_NS)
+
+
+def test_bias_instants_keep_a_late_decision_inside_the_period():
+    times = bench.bias_instants(5.0, 6.0)
+    assert times[-1] < 5.0 and numpy.all(numpy.diff(times) <= bench.DENSE_NS + 1e-9)
+
+
+@pytest.mark.parametrize("decision, evaluate", [(3.01, 5.0), (2.99, 4.5), (1.0, 3.0), (9.4, 14.0)])
+def test_evaluate_time_rounds_up_within_its_bounds(decision, evaluate):
+    assert bench.evaluate_time(decision) == evaluate
+
+
+@pytest.mark.parametrize("first, second", [(1e-4, 2e-4), (2e-4, 1e-4)])
+def test_noisiest_takes_the_larger_in_either_order(first, second):
+    readings = [{"sigma": first, "common": 0.0}, {"sigma": second, "common": 0.1}]
+    assert bench.noisiest(readings)["sigma"] == 2e-4
+
+
+def test_envelope_netlist_repeats_each_cycle():
+    _, body, devices = bench.devicenoise.transistors(CELL, "nssar_comp")
+    text = bench.envelope_netlist(["g_p", "g_n"], body, devices, numpy.array([0.0, 1.0]),
+                                  numpy.array([[1e-6, 2e-6]] * len(devices)), 4.0)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt nssar_comp_noisy g_p g_n" and lines[-1] == ".ends nssar_comp_noisy"
+    noise = [line for line in lines if line.startswith("bnoise1 ")]
+    assert noise[0].startswith("bnoise1 o_p x_p i=v(random1)*pwl((time-1.537n)-5.5n*floor((time-1.537n)/5.5n)")
+    # the last point closes the period on the first value
+    assert noise[0].endswith("5.5000n, 1.000000e-06)")
+    assert sum(line.startswith("vrandom") and "trrandom(2 0.2n 0 1 0)" in line for line in lines) == len(devices)
+    backwards = bench.envelope_netlist(["g_p", "g_n"], body, devices, numpy.array([0.0, 1.0]),
+                                       numpy.array([[1e-6, 2e-6]] * len(devices)), 4.0, [2, 1, 0])
+    sources = [line.split()[0] for line in backwards.splitlines() if line.startswith("vrandom")]
+    assert sources == ["vrandom2", "vrandom1", "vrandom0"]
+
+
+def test_static_gains_need_every_device():
+    _, _, devices = bench.devicenoise.transistors(CELL, "nssar_comp")
+    frequency = numpy.array([1e8, 1e9])
+    noise = {"frequency": frequency,
+             "contributions": {"frequency": frequency,
+                               "onoise.m.xdut.xin_p1.msky130_fd_pr__pfet_01v8": numpy.array([2e-8, 2e-8])}}
+    density = numpy.full((len(devices), 2), 1e-24)
+    with pytest.raises(BenchError, match="no contribution of XLP_P"):
+        bench.static_gains(noise, devices, frequency, density)
+    gains = bench.static_gains(noise, devices[:1], frequency, density[:1])
+    assert gains[0] == pytest.approx([4e8, 4e8])
+
+
+def test_input_levels_surround_the_trip_point():
+    levels = bench.input_levels(2e-4)
+    assert len(levels) == len(bench.LEVEL_SIGMAS) * bench.REPEATS
+    assert sum(level > 0 for level in levels) == sum(level < 0 for level in levels)
+    assert max(levels) == pytest.approx(3e-4) and min(abs(level) for level in levels) == pytest.approx(1e-4)
+    with pytest.raises(BenchError, match="no input levels"):
+        bench.input_levels(0.0)

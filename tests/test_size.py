@@ -10,6 +10,7 @@ import yaml
 from click.testing import CliRunner
 
 from bazshapesizer import cli, loop, size, spec as specs, spectrum
+from bazshapesizer import comparator as comparators
 
 REFERENCE = "specs/audio_band_4ms.yaml"
 
@@ -98,6 +99,47 @@ def test_reference_meets_the_rows_with_margin(reference, spec):
     assert float(sndr.group(2)) >= spec["figures"]["sndr_db"] + size.MARGIN_DB
     assert float(gain.group(2)) >= spec["figures"]["shaping_gain_db"] + size.MARGIN_DB
     assert "gates nothing" in report
+
+
+def test_reference_records_the_comparator_scale_and_its_noise(reference, spec):
+    section = reference["record"]["comparator"]
+    assert section["scale"] in size.SCALES
+    aim = size.NOISE_AIM * spec["figures"]["comparator_noise_uv"]
+    assert section["noise_aim_uv"] == pytest.approx(aim, abs=0.05)
+    for corner, figures in section["predicted"].items():
+        common_modes = figures["common_modes"]
+        assert sorted(common_modes) == ["0", "0.1"]
+        assert figures["noise_uv"] == max(entry["noise_uv"] for entry in common_modes.values())
+        assert figures["noise_uv"] <= section["noise_aim_uv"]
+        for entry in common_modes.values():
+            assert list(entry["shares"]) == list(comparators.GROUPS)
+            assert sum(entry["shares"].values()) == pytest.approx(1.0, abs=1e-3)
+    report = (reference["out"] / "size_report.txt").read_text()
+    assert f"core scale {section['scale']:g}" in report
+    assert "shares of the variance in % at the noisier common mode" in report
+
+
+def sized_comparator(spec):
+    figures = {"gm": 2.5e-4, "current": 1.7e-5, "integration_s": 3e-9, "input_ff": 9.0, "decision_ns": 4.5,
+               "noise_uv": 231.04, "common_modes": [
+                   {"common_mode_v": 0.0, "noise_uv": 231.04, "shares": dict.fromkeys(comparators.GROUPS, 1 / 7)},
+                   {"common_mode_v": 0.1, "noise_uv": 219.96, "shares": dict.fromkeys(comparators.GROUPS, 1 / 7)}]}
+    return {"devices": size.comparator_devices(1.75, 0.5), "scale": 1.75, "aim_uv": 240.0, "allowed_ff": 45.7,
+            "decision_budget_ns": 7.083, "decision_aim_ns": 6.021, "tried": [],
+            "predicted": {corner: figures for corner in comparators.corners(spec)}}
+
+
+def test_comparator_record_keeps_the_scale_each_common_mode_and_the_shares(record, spec):
+    section = size.comparator_record(sized_comparator(spec), record, spec)
+    assert section["scale"] == 1.75
+    assert section["devices"]["input"]["fingers"] == 14
+    tt = section["predicted"]["tt"]
+    assert tt["noise_uv"] == 231.0
+    assert tt["common_modes"]["0"]["noise_uv"] == 231.0 and tt["common_modes"]["0.1"]["noise_uv"] == 220.0
+    assert tt["common_modes"]["0.1"]["shares"]["reset_o"] == pytest.approx(0.1429)
+    assert (tt["gm_us"], tt["integration_ns"], tt["decision_ns"]) == (250.0, 3.0, 4.5)
+    assert section["model"]["noise_common_modes_v"] == [0.0, 0.1]
+    json.dumps(section)
 
 
 def _extracted_g(root, width, b, c):

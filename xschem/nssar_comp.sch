@@ -42,7 +42,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=TAIL
-W=1
+W=2
 L=0.5
 nf=1
 mult=1
@@ -56,9 +56,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=IN_P1
-W=8
+W=16
 L=0.3
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -70,9 +70,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=IN_P2
-W=8
+W=16
 L=0.3
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -84,9 +84,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=IN_N1
-W=8
+W=16
 L=0.3
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -98,9 +98,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=IN_N2
-W=8
+W=16
 L=0.3
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -112,7 +112,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=CX_P
-W=2.5
+W=5
 L=2
 nf=1
 mult=1
@@ -126,7 +126,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=CX_N
-W=2.5
+W=5
 L=2
 nf=1
 mult=1
@@ -140,7 +140,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=LP_P
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -154,7 +154,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=LP_N
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -168,7 +168,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=LN_P
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -182,7 +182,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=LN_N
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -196,7 +196,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=RX_P
-W=0.5
+W=1
 L=0.15
 nf=1
 mult=1
@@ -210,7 +210,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=RX_N
-W=0.5
+W=1
 L=0.15
 nf=1
 mult=1
@@ -224,7 +224,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=RO_P
-W=0.5
+W=1
 L=0.15
 nf=1
 mult=1
@@ -238,7 +238,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=RO_N
-W=0.5
+W=1
 L=0.15
 nf=1
 mult=1

@@ -5,18 +5,22 @@ from pathlib import Path
 
 import numpy
 
-from .. import probit
+from .. import devicenoise, probit
 from .. import record as records
 from .ngspice import BenchError, environment, fill, fixed, number, read, simulate, values
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATES = {name: ROOT / "benches" / f"comparator_{name}.spice" for name in ("noise", "static", "decisions",
-                                                                               "kickback")}
+                                                                               "kickback", "cycle")}
 CELL = "nssar_comp"
 INTERNAL = ("x_p", "x_n", "o_p", "o_n")
 
-# g sits near 0.1 V in the middle of a conversion
+# g sits near 0.1 V in the middle of a conversion and near 0 V at its last decisions
 COMMON_MODE_V = 0.1
+COMMON_MODES_V = (0.0, 0.1)
+
+# g carries the record's load during a conversion, fed through this
+SOURCE_OHM = 100.0
 
 # The static bias holds x part way through its integration through a noiseless resistor,
 # and a large capacitor sets the bandwidth that the static case integrates over.
@@ -25,9 +29,7 @@ HOLD_OHM = 1e3
 STATIC_FARAD = 1e-12
 FIRST_HZ = 1e3
 LAST_HZ = 1e11
-WHITE_HZ = (1e8, 1e9)
-WHITE_SPREAD = 1.3
-STATIC_NS = 2000.0
+STATIC_NS = 1000.0
 STATIC_SETTLE_NS = 20.0
 
 # The static case must agree within this, or the noise sources are not trusted. A density
@@ -36,18 +38,47 @@ STATIC_LIMIT_PCT = 15.0
 
 # Each noise source is a trrandom source that holds a Gaussian draw for one step. trnoise
 # draws a new sequence on every run here whatever the seed, while trrandom follows the
-# seed of the sign-off's header, so a run can be repeated.
+# seed of the sign-off's header, so a run can be repeated. A held draw passes little above
+# 1 / (2 step), and the regenerating latch integrates noise well above that: at ff_hot at 0 V
+# the extracted cell read 276, 282, 304 and 328 uV with steps of 0.2, 0.1, 0.05 and 0.025 ns.
+# 0.2 ns reads as 0.1 ns within the fit's error at half the CPU time, and the sizing's aim
+# takes the shortfall against 25 ps.
 NOISE_STEP_NS = 0.2
+
+# The noiseless runs step at most this far, because a decision near the trip point read with
+# 0.2 ns steps can come out either way.
+NOISELESS_STEP_NS = 0.05
 
 # Edges sit off the grid of the noise steps, because a source edge that falls on a
 # step of a random source makes the timestep collapse.
 SKEW_NS = 0.037
 
-LEVELS_UV = (0, 300, -300, 75, -75, 225, -225, 150, -150)
-REPEATS = 60
-PERIOD_NS = 14.0
-EVALUATE_NS = 12.0
+# The levels sit a half to one and a half times the record's predicted noise either side of
+# the trip point, near where a decision tells most about the width of the transition, and
+# close enough in that a cell quieter than predicted still leaves some decisions wrong.
+LEVEL_SIGMAS = (1.0, -1.0, 0.5, -0.5, 1.5, -1.5)
+REPEATS = 24
+RESET_NS = 1.5
 EDGE_NS = 0.1
+
+# Each cycle evaluates for one and a half times the noiseless decision time on the cycles'
+# inputs, so that a fast corner does not spend its steps waiting. The trip sweeps, which carry
+# no noise, evaluate for the longest.
+EVALUATE_SCALE = 1.5
+EVALUATE_LEAST_NS = 3.0
+EVALUATE_NS = 14.0
+
+# The bias of every device comes from two noiseless cycles this far either side of the trip
+# point, and its density is the mean of the two, so that neither side's decision is favoured.
+CYCLE_OFFSET_V = 150e-6
+
+# Bias instants over a cycle, from the rising clock edge: every SPARSE_NS, and every DENSE_NS
+# from just before the edge, where the reset opens, until just past the noiseless decision,
+# through the regeneration.
+SPARSE_NS = 0.25
+DENSE_NS = 0.05
+DENSE_FROM_NS = -0.3
+DENSE_PAST_NS = 0.3
 PRINT_NS = 0.5
 LOAD_OUT_F = 2e-15
 UNDECIDED_MOST = 0.01
@@ -131,32 +162,17 @@ def columns(path, count):
     return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
 
 
-def white_density(frequency, density, band=WHITE_HZ, spread=WHITE_SPREAD):
-    """The mean input-referred density in V^2/Hz over a band where it must be flat."""
-    inside = (frequency >= band[0]) & (frequency <= band[1])
-    if inside.sum() < 3:
-        raise BenchError(f"the noise analysis has fewer than three points between {band[0]:g} and {band[1]:g} Hz")
-    power = density[inside] ** 2
-    if not numpy.all(power > 0):
-        raise BenchError("the input-referred noise is not positive in the white band")
-    if power.max() / power.min() > spread:
-        raise BenchError(f"the input-referred density varies by {power.max() / power.min():.2f} times between "
-                         f"{band[0]:g} and {band[1]:g} Hz, more than the {spread:g} allowed for white noise")
-    return float(power.mean())
-
-
 def integral(frequency, power):
     """Trapezoidal integral over a frequency grid."""
     return float(numpy.sum(0.5 * (power[1:] + power[:-1]) * numpy.diff(frequency)))
 
 
-def expected_variance(frequency, inoise, onoise, density, step):
-    """Output variance that held noise sources of a density give through the static gain that .noise found.
+def expected_variance(frequency, gain, density, step):
+    """Output variance that a held source of a one-sided density gives through a power gain.
 
     Holding each draw for a step shapes the source's density by sinc^2, which matters where the
-    gate-to-drain overlap carries the input straight to the output at high frequency.
+    gate-to-drain overlap carries a device's noise straight to the output at high frequency.
     """
-    gain = (onoise / inoise) ** 2
     shape = numpy.sinc(frequency * step) ** 2
     return integral(frequency, density * gain * shape)
 
@@ -170,9 +186,11 @@ def sampled_variance(time, value, step, settle):
     return float(numpy.var(samples))
 
 
-def input_levels(levels_uv=LEVELS_UV, repeats=REPEATS):
-    """The differential input of every decision, in V, cycling through the levels."""
-    return [level * 1e-6 for _ in range(repeats) for level in levels_uv]
+def input_levels(sigma, repeats=REPEATS):
+    """The differential input of every decision about the trip point, in V, cycling through the levels."""
+    if not sigma > 0:
+        raise BenchError(f"no input levels for an expected noise of {sigma} V")
+    return [sigma * level for _ in range(repeats) for level in LEVEL_SIGMAS]
 
 
 def input_sources(levels, common, period, edge):
@@ -293,52 +311,214 @@ def kickback(found, cycles, vdd):
     return result
 
 
-def run_noise(header, netlist, opened, vdd, folder):
+def node(net, ports, instance="xdut", suffix=""):
+    """The deck's vector name of a net of the cell: a port by the deck's own net, another inside the instance."""
+    if net in ("vdd", "vss", "clk") or net not in ports:
+        return net if net in ("vdd", "vss", "clk") else f"{instance}{suffix}.{net}"
+    return f"{net}{suffix}"
+
+
+def run_noise(header, netlist, opened, vdd, folder, ports, devices):
     data = folder / "comparator_noise.txt"
+    raw = folder / "comparator_noise.raw"
+    nets = sorted({net for device in devices for net in device["nets"]})
+    biases = [f"let bias{index} = v({node(net, ports + list(INTERNAL))})" for index, net in enumerate(nets)]
     text = fill(TEMPLATES["noise"].read_text(), {
-        "HEADER": header, "NETLIST": netlist, "OPEN": opened, "VDD": f"{vdd:.6g}", "COMMON": COMMON_MODE_V, "HOLD": HOLD_V,
-        "OHM": f"{HOLD_OHM:g}", "FARAD": f"{STATIC_FARAD:g}", "FIRST": f"{FIRST_HZ:g}", "LAST": f"{LAST_HZ:g}",
-        "DATA": data.name})
+        "HEADER": header, "NETLIST": netlist, "OPEN": opened, "VDD": f"{vdd:.6g}", "COMMON": COMMON_MODE_V,
+        "HOLD": HOLD_V, "OHM": f"{HOLD_OHM:g}", "FARAD": f"{STATIC_FARAD:g}", "FIRST": f"{FIRST_HZ:g}",
+        "LAST": f"{LAST_HZ:g}", "DATA": data.name, "RAW": raw.name,
+        "BIASES": "\n".join(biases + ["print " + " ".join(f"bias{index}" for index in range(len(nets)))])})
     path = folder / "comparator_noise.spice"
     path.write_text(text)
     log = simulate(path)
     found = values(log)
     frequency, (inoise, onoise) = columns(data, 2)
     return {"frequency": frequency, "inoise": inoise, "onoise": onoise, "input_ff": read(found, "input_ff"),
-            "hold_current": read(found, "hold_current"), "x_level": read(found, "x_level")}
+            "hold_current": read(found, "hold_current"), "x_level": read(found, "x_level"),
+            "bias": {net: read(found, f"bias{index}") for index, net in enumerate(nets)},
+            "contributions": devicenoise.ascii_raw(raw)}
 
 
-def run_static(header, opened, vdd, folder, amplitude):
-    data = folder / "comparator_static.txt"
+def run_densities(header, biases, folder, name, points=2, band=devicenoise.BAND_HZ):
+    """Each bias's one-sided drain current density, in A^2/Hz over the frequencies of the analysis."""
+    deck, names = devicenoise.density_deck([f'.include "{header}"'], biases, f"{name}.raw", band, points)
+    path = folder / f"{name}.spice"
+    path.write_text(deck)
+    simulate(path)
+    raw = devicenoise.ascii_raw(folder / f"{name}.raw")
+    missing = [entry for entry in names if entry not in raw]
+    if missing:
+        raise BenchError(f"the density analysis gives no contribution of {missing[0]}")
+    return raw["frequency"], numpy.array([raw[entry] ** 2 for entry in names])
+
+
+def noise_lines(devices, current, order=None):
+    """A held Gaussian draw of unit rms across the channel of each device, scaled by current(number), with the
+    sources declared in the given order of the devices."""
+    lines = []
+    for number in order or range(len(devices)):
+        drain, _, source, _ = devices[number]["nets"]
+        lines += [f"vrandom{number} random{number} 0 dc 0 trrandom(2 {NOISE_STEP_NS:g}n 0 1 0)",
+                  f"bnoise{number} {drain} {source} i=v(random{number})*{current(number)}"]
+    return lines
+
+
+def noisy_netlist(ports, body, devices, name, current, order=None):
+    return "\n".join([f".subckt {name} {' '.join(ports)}", *body, *noise_lines(devices, current, order),
+                      f".ends {name}"]) + "\n"
+
+
+def static_gains(noise, devices, frequency, density):
+    """Each device's power gain to the static output, its contribution in the cell's noise analysis over its
+    own density at the same bias."""
+    gains = []
+    for number, device in enumerate(devices):
+        name = f"onoise.m.xdut.{device['name']}.m{device['model']}".lower()
+        if name not in noise["contributions"]:
+            raise BenchError(f"the static noise analysis gives no contribution of {device['name']}")
+        contribution = numpy.interp(noise["frequency"], noise["contributions"]["frequency"],
+                                    noise["contributions"][name] ** 2)
+        own = numpy.interp(noise["frequency"], frequency, density[number])
+        gains.append(contribution / own)
+    return gains
+
+
+def run_static(header, ports, body, devices, noise, vdd, folder):
+    """The static case: every device's held source, sized from its density at the static bias, against the
+    variance that the cell's noise analysis gives through each device's own gain."""
+    biases, table = devicenoise.bias_table(devices, [0], lambda net, _: noise["bias"][net])
+    frequency, density = run_densities(header, biases, folder, "comparator_static_density", 20,
+                                       (FIRST_HZ, LAST_HZ))
+    density = density[table[0]]
     step = NOISE_STEP_NS * 1e-9
+    band = (frequency >= devicenoise.BAND_HZ[0]) & (frequency <= devicenoise.BAND_HZ[1])
+    white = [float(numpy.mean(row[band])) for row in density]
+    amplitudes = [source_amplitude(value, step) for value in white]
+    gains = static_gains(noise, devices, frequency, density)
+    expected = sum(expected_variance(noise["frequency"], gain, value, step) for gain, value in zip(gains, white))
+    opened_ports = ports + list(INTERNAL)
+    (folder / "comparator_static_cell.spice").write_text(
+        noisy_netlist(opened_ports, body, devices, "nssar_comp_static", lambda number: f"{amplitudes[number]:.6e}"))
+    data = folder / "comparator_static.txt"
     text = fill(TEMPLATES["static"].read_text(), {
-        "HEADER": header, "OPEN": opened, "VDD": f"{vdd:.6g}", "COMMON": COMMON_MODE_V, "HOLD": HOLD_V,
-        "OHM": f"{HOLD_OHM:g}", "FARAD": f"{STATIC_FARAD:g}", "AMPLITUDE": f"{amplitude:.6e}",
-        "STEP": f"{step:g}", "STOP": f"{STATIC_NS * 1e-9:g}", "DATA": data.name})
+        "HEADER": header, "NOISY": "comparator_static_cell.spice", "VDD": f"{vdd:.6g}", "COMMON": COMMON_MODE_V,
+        "HOLD": HOLD_V, "OHM": f"{HOLD_OHM:g}", "FARAD": f"{STATIC_FARAD:g}", "STEP": f"{step:g}",
+        "STOP": f"{STATIC_NS * 1e-9:g}", "DATA": data.name})
     path = folder / "comparator_static.spice"
     path.write_text(text)
     simulate(path)
     time, (difference,) = columns(data, 1)
-    return sampled_variance(time, difference, step, STATIC_SETTLE_NS * 1e-9)
+    return expected, sampled_variance(time, difference, step, STATIC_SETTLE_NS * 1e-9)
 
 
-def run_decisions(header, netlist, vdd, folder, amplitude, levels, name="decisions"):
+def timing(evaluate):
+    """The clock of a decision run: its delay, high time and period, in ns."""
+    period = RESET_NS + evaluate
+    return {"delay": RESET_NS + SKEW_NS, "high": evaluate - EDGE_NS, "period": period, "evaluate": evaluate}
+
+
+def run_decisions(header, netlist, cell, vdd, folder, levels, common, load, evaluate, name="decisions",
+                  step=NOISE_STEP_NS):
     data = folder / f"comparator_{name}.txt"
-    delay = PERIOD_NS - EVALUATE_NS + SKEW_NS
-    stop = len(levels) * PERIOD_NS + 0.5
+    clock = timing(evaluate)
+    stop = len(levels) * clock["period"] + 0.5
     text = fill(TEMPLATES["decisions"].read_text(), {
-        "HEADER": header, "NETLIST": netlist, "VDD": f"{vdd:.6g}", "DELAY": f"{delay:g}n", "EDGE": f"{EDGE_NS:g}n",
-        "HIGH": f"{EVALUATE_NS - EDGE_NS:g}n", "PERIOD": f"{PERIOD_NS:g}n",
-        "INPUTS": input_sources(levels, COMMON_MODE_V, PERIOD_NS, EDGE_NS), "AMPLITUDE": f"{amplitude:.6e}",
-        "STEP": f"{NOISE_STEP_NS * 1e-9:g}", "PRINT": f"{PRINT_NS:g}n", "STOP": f"{stop:g}n",
-        "LOAD_OUT": f"{LOAD_OUT_F:g}",
-        "DATA": data.name})
+        "HEADER": header, "NETLIST": netlist, "CELL": cell, "VDD": f"{vdd:.6g}", "DELAY": f"{clock['delay']:g}n",
+        "EDGE": f"{EDGE_NS:g}n", "HIGH": f"{clock['high']:g}n", "PERIOD": f"{clock['period']:g}n",
+        "INPUTS": input_sources(levels, common, clock["period"], EDGE_NS), "OHM": f"{SOURCE_OHM:g}",
+        "LOAD_G": f"{load:.6e}", "STEP": f"{step:g}n", "PRINT": f"{PRINT_NS:g}n",
+        "STOP": f"{stop:g}n", "LOAD_OUT": f"{LOAD_OUT_F:g}", "DATA": data.name})
     path = folder / f"comparator_{name}.spice"
     path.write_text(text)
     simulate(path, minutes=30)
     time, (out_p, out_n, ready) = columns(data, 3)
-    decisions, undecided = read_decisions(time, out_p, out_n, ready, len(levels), PERIOD_NS, EVALUATE_NS, delay, vdd)
+    decisions, undecided = read_decisions(time, out_p, out_n, ready, len(levels), clock["period"], evaluate,
+                                          clock["delay"], vdd)
     return levels, decisions, undecided
+
+
+def bias_instants(period, decided):
+    """Bias instants of a cycle in ns from the rising clock edge, in [0, period): dense from before the edge
+    until the noiseless cycles have decided, sparse elsewhere."""
+    sparse = numpy.arange(0.0, period, SPARSE_NS)
+    dense = numpy.arange(DENSE_FROM_NS, min(decided + DENSE_PAST_NS, period + DENSE_FROM_NS), DENSE_NS)
+    return numpy.unique(numpy.round(numpy.concatenate([sparse, dense]), 6) % period)
+
+
+def run_cycles(header, netlist, ports, devices, vdd, folder, common, trip, load, tag):
+    """Two noiseless cycles either side of the trip point: each device's bias at every instant of the second
+    period, and the slower of the two decision times."""
+    clock = timing(EVALUATE_NS)
+    nets = sorted({net for device in devices for net in device["nets"]})
+    cells, vectors = [], []
+    for index, offset in enumerate((CYCLE_OFFSET_V, -CYCLE_OFFSET_V)):
+        for side, sign in (("p", 0.5), ("n", -0.5)):
+            cells += [f"vinput_{side}{index} input_{side}{index} 0 {common + sign * (trip + offset):.9f}",
+                      f"rsource_{side}{index} input_{side}{index} g_{side}{index} {SOURCE_OHM:g} noisy=0",
+                      f"cload_{side}{index} g_{side}{index} 0 {load:.6e}"]
+        cells += [f"xdut{index} g_p{index} g_n{index} clk out_p{index} out_n{index} ready{index} vdd vss {CELL}",
+                  *(f"c{net}{index} {net}{index} 0 {LOAD_OUT_F:g}" for net in ("out_p", "out_n", "ready"))]
+        vectors += [f"v({node(net, ports, 'xdut', str(index))})" for net in nets]
+        vectors.append(f"v(ready{index})")
+    data = folder / f"comparator_cycle_{tag}.txt"
+    text = fill(TEMPLATES["cycle"].read_text(), {
+        "HEADER": header, "NETLIST": netlist, "VDD": f"{vdd:.6g}", "DELAY": f"{clock['delay']:g}n",
+        "EDGE": f"{EDGE_NS:g}n", "HIGH": f"{clock['high']:g}n", "PERIOD": f"{clock['period']:g}n",
+        "CELLS": "\n".join(cells), "STOP": f"{clock['delay'] + 2 * clock['period']:g}n",
+        "DATA": data.name, "VECTORS": " ".join(vectors)})
+    path = folder / f"comparator_cycle_{tag}.spice"
+    path.write_text(text)
+    simulate(path)
+    time, waves = columns(data, len(vectors))
+    count = len(nets) + 1
+    start = (clock["delay"] + clock["period"]) * 1e-9
+    decided = []
+    for index in range(2):
+        ready = waves[index * count + len(nets)]
+        after = (time > start) & (ready > vdd / 2)
+        if not after.any():
+            raise BenchError(f"the noiseless cycle {index} at {common:g} V does not decide within {EVALUATE_NS:g} ns")
+        decided.append(time[after][0] - start)
+    return time, waves, nets, count, start, max(decided) * 1e9
+
+
+def envelopes(header, devices, waves, folder, tag, evaluate):
+    """Each device's noise current for one held step along the cycle of the decision run, in A, averaged in
+    power over the two noiseless cycles."""
+    time, columns_, nets, count, start, decided = waves
+    period = RESET_NS + evaluate
+    times = bias_instants(period, decided)
+
+    def voltage(index):
+        def at(net, instant):
+            # the reset before the edge is the same in the longer noiseless cycle
+            offset = instant - period if instant > evaluate else instant
+            return numpy.interp(start + offset * 1e-9, time, columns_[index * count + nets.index(net)])
+        return at
+
+    tables = []
+    keys = {}
+    for index in range(2):
+        biases, table = devicenoise.bias_table(devices, times, voltage(index))
+        remap = numpy.array([keys.setdefault(key, len(keys)) for key in biases])
+        tables.append(remap[table])
+    _, density = run_densities(header, list(keys), folder, f"comparator_density_{tag}")
+    power = density.mean(axis=1)
+    mean = (power[tables[0]] + power[tables[1]]) / 2
+    step = NOISE_STEP_NS * 1e-9
+    return times, numpy.vectorize(source_amplitude)(mean.T, step)
+
+
+def envelope_netlist(ports, body, devices, times, currents, evaluate, order=None):
+    period = RESET_NS + evaluate
+    delay = RESET_NS + SKEW_NS
+    phase = f"(time-{delay:g}n)-{period:g}n*floor((time-{delay:g}n)/{period:g}n)"
+
+    def current(number):
+        points = list(zip(list(times) + [period], list(currents[number]) + [currents[number][0]]))
+        return "pwl(" + phase + ", " + ", ".join(f"{time:.4f}n, {value:.6e}" for time, value in points) + ")"
+
+    return noisy_netlist(ports, body, devices, f"{CELL}_noisy", current, order)
 
 
 def trip_interval(levels, decisions):
@@ -370,15 +550,53 @@ def alternate(levels):
     return ordered
 
 
-def find_trip(header, netlist, vdd, folder):
+def find_trip(header, netlist, vdd, folder, common, load, tag):
     """The input at which the noiseless comparator changes its decision, in V, from a coarse and a fine sweep."""
     coarse = alternate([step * TRIP_COARSE_MV * 1e-3 for step in range(-TRIP_STEPS, TRIP_STEPS + 1)])
-    levels, decisions, _ = run_decisions(header, netlist, vdd, folder, 0.0, coarse, "trip_coarse")
+    levels, decisions, _ = run_decisions(header, netlist, CELL, vdd, folder, coarse, common, load, EVALUATE_NS,
+                                         f"trip_coarse_{tag}", NOISELESS_STEP_NS)
     low, high = trip_interval(levels, decisions)
     fine = alternate([low + (high - low) * step / TRIP_FINE for step in range(TRIP_FINE + 1)])
-    levels, decisions, _ = run_decisions(header, netlist, vdd, folder, 0.0, fine, "trip_fine")
+    levels, decisions, _ = run_decisions(header, netlist, CELL, vdd, folder, fine, common, load, EVALUATE_NS,
+                                         f"trip_fine_{tag}", NOISELESS_STEP_NS)
     low, high = trip_interval(levels, decisions)
     return (low + high) / 2
+
+
+def evaluate_time(decision_ns):
+    """The evaluation of a noisy decision run, EVALUATE_SCALE times the noiseless decision time rounded up to
+    0.5 ns, within the bounds of the noiseless runs."""
+    return min(EVALUATE_NS, max(EVALUATE_LEAST_NS, math.ceil(2.0 * EVALUATE_SCALE * decision_ns) / 2.0))
+
+
+def read_noise(header, netlist, ports, body, devices, vdd, folder, common, load, expected):
+    """The input-referred noise at one g common mode, from the probit fit of the noisy decisions."""
+    tag = f"{round(common * 1e3):d}mv"
+    trip = find_trip(header, netlist, vdd, folder, common, load, tag)
+    waves = run_cycles(header, netlist, ports, devices, vdd, folder, common, trip, load, tag)
+    evaluate = evaluate_time(waves[-1])
+    times, currents = envelopes(header, devices, waves, folder, tag, evaluate)
+    noisy = folder / f"comparator_noisy_{tag}.spice"
+    # the sources run backwards at the second common mode, so that its devices draw other sequences
+    order = list(range(len(devices)))
+    if common != COMMON_MODES_V[0]:
+        order.reverse()
+    noisy.write_text(Path(netlist).read_text()
+                     + envelope_netlist(ports, body, devices, times, currents, evaluate, order))
+    levels = [trip + level for level in input_levels(expected)]
+    levels, decisions, undecided = run_decisions(header, noisy.name, f"{CELL}_noisy", vdd, folder, levels, common,
+                                                 load, evaluate, f"decisions_{tag}")
+    if undecided > UNDECIDED_MOST * len(levels):
+        raise BenchError(f"{undecided} of {len(levels)} decisions at {common:g} V were not made within "
+                         f"{evaluate:g} ns")
+    fitted = probit.fit(*probit.tally(levels, decisions))
+    return {"tag": tag, "common": common, "trip": trip, "evaluate": evaluate, "undecided": undecided,
+            "cycle_decision_ns": waves[-1], **fitted}
+
+
+def noisiest(readings):
+    """The reading with the larger noise."""
+    return max(readings, key=lambda reading: reading["sigma"])
 
 
 def run_kickback(record, header, netlist, vdd, folder, trip):
@@ -416,29 +634,23 @@ def decisions_per_second(record):
 
 def measure(record, header, netlist, vdd, folder, corner, static=True):
     """Every figure of the bench at one corner, as printed lines."""
-    opened_path = folder / "comparator_open.spice"
     try:
-        opened_path.write_text(open_netlist(Path(netlist).read_text()))
-    except OSError as error:
-        raise BenchError(f"cannot read the netlist {netlist}: {error}") from None
-
-    try:
+        text = Path(netlist).read_text()
+        ports, body, devices = devicenoise.transistors(text, CELL)
+        opened_path = folder / "comparator_open.spice"
+        opened_path.write_text(open_netlist(text))
         seed = header_seed(Path(header).read_text())
     except OSError as error:
-        raise BenchError(f"cannot read the header {header}: {error}") from None
-    noise = run_noise(header, netlist, opened_path.name, vdd, folder)
-    density = white_density(noise["frequency"], noise["inoise"])
-    step = NOISE_STEP_NS * 1e-9
-    amplitude = source_amplitude(density / 2, step)
-    lines = [f"supply_v = {fixed(vdd, 4)}", f"noise_seed = {seed}", f"density_nv = {fixed(1e9 * math.sqrt(density), 4)}",
-             f"source_uv = {fixed(1e6 * amplitude, 3)}",
+        raise BenchError(f"cannot read the netlist or the header: {error}") from None
+    load = load_on_g(record)
+    noise = run_noise(header, netlist, opened_path.name, vdd, folder, ports, devices)
+    lines = [f"supply_v = {fixed(vdd, 4)}", f"noise_seed = {seed}", f"noise_devices = {len(devices)}",
              f"static_current_ua = {fixed(1e6 * noise['hold_current'], 3)}",
              f"static_x_v = {fixed(noise['x_level'], 4)}", f"input_ff = {fixed(noise['input_ff'], 3)}",
              f"input_units = {fixed(noise['input_ff'] / record['unit']['c_ff'], 4)}"]
 
     if static:
-        expected = expected_variance(noise["frequency"], noise["inoise"], noise["onoise"], density, step)
-        measured = run_static(header, opened_path.name, vdd, folder, amplitude)
+        expected, measured = run_static(header, ports, body, devices, noise, vdd, folder)
         error = 100.0 * (math.sqrt(measured / expected) - 1.0)
         if abs(error) > STATIC_LIMIT_PCT:
             raise BenchError(f"the static case reads {1e6 * math.sqrt(measured):.2f} uV in the transient against "
@@ -448,20 +660,26 @@ def measure(record, header, netlist, vdd, folder, corner, static=True):
                   f"static_transient_uv = {fixed(1e6 * math.sqrt(measured), 3)}",
                   f"static_error_pct = {fixed(abs(error), 3)}", f"static_error_signed_pct = {fixed(error, 3)}"]
 
-    trip = find_trip(header, netlist, vdd, folder)
-    levels = [trip + level for level in input_levels()]
-    levels, decisions, undecided = run_decisions(header, netlist, vdd, folder, amplitude, levels)
-    if undecided > UNDECIDED_MOST * len(levels):
-        raise BenchError(f"{undecided} of {len(levels)} decisions were not made within {EVALUATE_NS:g} ns")
-    fitted = probit.fit(*probit.tally(levels, decisions))
-    noise_uv = 1e6 * fitted["sigma"]
     prediction = predicted(record, corner)
-    lines += [f"noise_uv = {fixed(noise_uv, 2)}", f"noise_fit_error_uv = {fixed(1e6 * fitted['sigma_error'], 2)}",
-              f"offset_uv = {fixed(1e6 * fitted['offset'], 2)}", f"trip_uv = {fixed(1e6 * trip, 2)}",
-              f"decisions = {fitted['decisions']}",
-              f"undecided = {undecided}", f"noise_predicted_uv = {fixed(prediction, 2)}",
+    readings = [read_noise(header, netlist, ports, body, devices, vdd, folder, common, load, prediction * 1e-6)
+                for common in COMMON_MODES_V]
+    for reading in readings:
+        tag = reading["tag"]
+        lines += [f"noise_uv_{tag} = {fixed(1e6 * reading['sigma'], 2)}",
+                  f"noise_fit_error_uv_{tag} = {fixed(1e6 * reading['sigma_error'], 2)}",
+                  f"offset_uv_{tag} = {fixed(1e6 * reading['offset'], 2)}",
+                  f"trip_uv_{tag} = {fixed(1e6 * reading['trip'], 2)}",
+                  f"decisions_{tag} = {reading['decisions']}", f"undecided_{tag} = {reading['undecided']}",
+                  f"evaluate_ns_{tag} = {fixed(reading['evaluate'], 2)}"]
+    worst_reading = noisiest(readings)
+    noise_uv = 1e6 * worst_reading["sigma"]
+    lines += [f"noise_uv = {fixed(noise_uv, 2)}",
+              f"noise_fit_error_uv = {fixed(1e6 * worst_reading['sigma_error'], 2)}",
+              f"noise_common_mode_mv = {fixed(1e3 * worst_reading['common'], 1)}",
+              f"noise_predicted_uv = {fixed(prediction, 2)}",
               f"noise_error_pct = {fixed(100.0 * abs(noise_uv - prediction) / prediction, 2)}"]
 
+    trip = next(reading["trip"] for reading in readings if reading["common"] == COMMON_MODE_V)
     steps = run_kickback(record, header, netlist, vdd, folder, trip)
     for sign in SIGNS:
         lines += [f"kickback_uv_{sign} = {fixed(steps[sign]['kickback_uv'], 2)}",
@@ -491,7 +709,7 @@ def main():
                 raise BenchError(f"no {what} at {path}")
         # the static case checks the sizing of the sources, which no corner changes
         lines = measure(record, header, netlist, vdd, folder, corner, static=corner == "tt")
-    except (BenchError, records.RecordError, probit.ProbitError, OSError) as error:
+    except (BenchError, records.RecordError, probit.ProbitError, devicenoise.NoiseError, OSError) as error:
         print(f"comparator bench failed: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -27,6 +27,10 @@ vsmall_p small_p 0 {small_p}
 vsmall_n small_n 0 {small_n}
 xsmall small_p small_n clk small_out_p small_out_n small_ready vdd vss nssar_comp
 
+* noiseless cycles at each common mode of the noise, at zero input and on a small input
+{cycles}
+
+.options klu
 .control
 set num_threads=1
 op
@@ -41,5 +45,7 @@ let latch = (v(xzero.o_p) + v(xzero.o_n)) / 2
 meas tran integration when latch={latch} rise=1
 meas tran decision trig v(clk) val={half} rise=1 targ v(small_ready) val={half} rise=1
 print integration decision
+set filetype=ascii
+write {data} {vectors}
 .endc
 .end

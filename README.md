@@ -143,24 +143,28 @@ holds each carry step of the top plate to the weights within a quarter of a unit
 
 ## Comparator bench
 
-The bench runs on the extracted nssar_comp at each corner. It sizes two random sources at
-the inputs from the noise density that .noise finds at a static bias of the comparator,
-checks that sizing in a static case at tt, finds the noiseless trip point, and fits the
-probability of a decision against nine inputs about it with a normal distribution
-function. It also measures the step that a decision leaves on g when S4 opens, the
+The bench runs on the extracted nssar_comp at each corner, with each g loaded as in a
+conversion. Every transistor of the cell carries its own noise along the clock cycle, from
+its density at its bias in a noiseless cycle. The bench finds the noiseless trip point and
+fits the probability of a decision against six inputs about it with a normal distribution
+function, at g common modes of 0 V and 0.1 V, and takes the larger noise. A static case at
+tt checks the sizing of the noise sources against ngspice's noise analysis of the whole
+cell. The bench also measures the step that a decision leaves on g when S4 opens, the
 decision time on 1 mV and the energy of a decision. doc/nssar_comp.rst describes the cell,
 the bench and the noise model of `size`.
 
 | figure | row |
 |---|---|
-| noise_uv | comparator_noise |
+| noise_uv | comparator_noise, and at ff and 125 C at 1.62 V and 1.8 V comparator_noise_hot_supplies, the project's own |
 | noise_error_pct | comparator_noise_agreement |
 | kickback_uv | comparator_kickback, the project's own |
 | decision_ns | comparator_decision, the project's own |
 
-In `signoff run signoff/nssar.toml` on the commit that resized the core to b = 12 and
-c = 56, the noise reads 112.5 to 205.6 uV over the five corners, at most 7.3 % from the
-prediction, the step on g at most 3.4 uV and the decision at ss_cold 6.45 ns. The bench `guard_ring` runs the project's own
+In `signoff run signoff/nssar.toml` on the commit that resized the comparator to a core
+scale of 2, the noise reads 101.3 to 241.0 uV over the five corners and 185.9 and 182.6 uV
+at the two crossings, at most 22.5 % from the prediction, the step on g at most 6.5 uV and
+the decision at ss_cold 6.18 ns. The bench holds its noise for 0.2 ns, which reads about
+10 % low (doc/nssar_comp.rst, section Results). The bench `guard_ring` runs the project's own
 check of the comparator's guard rings (layout/README.md), which the row guard_ring holds at
 no break.
 
@@ -306,8 +310,9 @@ On the reference specification it chooses 3 um units of 19.845 fF, b = 12 and c 
 worst single level reads 9.60 dB, below the row, and the gain at 20.02 kHz 9.62 dB. Every
 seed still meets both rows with c_p grown by 33.0 fF. The record holds the load on each g
 during the conversion and the charge that the 100 uV kickback row allows on it. The
-comparator gets an integration capacitor of 2.5 by 2 um and a tail of 1 by 0.5 um, and the
-model predicts 114.2 to 192.2 uV over the five corners. The plan's start point, b = 16 and
+comparator gets a core scale of 2 with a tail of 0.5 um, and its model of every device's
+noise predicts 97.7 to 226.2 uV over the five corners and both common modes of g, on the
+commit that resized the comparator. The plan's start point, b = 16 and
 c = 96, holds 6.06 pF a side with 4 um units and 3.49 pF with 3 um units. These figures are
 from `bazshapesizer size specs/audio_band_4ms.yaml --out build/nssar` on the commit that
 took the figures over thirteen levels and three tones. Read at -1 dBFS alone, as before that
@@ -319,7 +324,9 @@ best of three, both on one core with one BLAS thread. In its run on the commit t
 the figures over thirteen levels and three tones, on a machine of eight cores with other
 work on the remaining cores, `size` took 110 seconds and the loop runs 2.3 seconds, and the
 whole target 118 seconds. Of the time of `size`, about 60 seconds are the comparator's
-ngspice runs. On the commit that added the command, `size` took 24.6 seconds.
+ngspice runs. On the commit that added the command, `size` took 24.6 seconds. The comparator's model of every device's noise, added later, runs an injection deck and a
+density deck at each corner and common mode of g, and the benchmark has not been run again
+since.
 
 ### switch
 

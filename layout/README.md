@@ -147,19 +147,19 @@ One ring of n-tap, contacted in li along its four sides, closes the n-well aroun
 
 ### Extraction
 
-`signoff extract signoff/nssar.toml nssar_comp` writes the extracted netlist to `build/extracted/nssar_comp.spice`. The wiring capacitance of a net is the sum of every capacitor in that netlist that touches it. For the reference sizing, on the commit that added the cell, the cell is 15.66 um wide and 13.96 um high, and the wiring is as below.
+`signoff extract signoff/nssar.toml nssar_comp` writes the extracted netlist to `build/extracted/nssar_comp.spice`. The wiring capacitance of a net is the sum of every capacitor in that netlist that touches it. For the reference sizing at core scale 2, on the commit that resized the comparator, the cell is 19.02 um wide and 15.96 um high, and the wiring is as below. The noise model of `size` keeps the estimates of 5.9 fF on x and 3.1 fF on o from the cell as first drawn, at core scale 1.
 
 | net | p (fF) | n (fF) | between p and n (fF) |
 | --- | --- | --- | --- |
-| `g` | 3.57 | 3.72 | 0.63 |
-| `x` | 5.96 | 5.92 | 0.82 |
-| `o` | 3.12 | 3.11 | 0.69 |
+| `g` | 6.34 | 6.49 | 1.00 |
+| `x` | 8.88 | 8.84 | 1.02 |
+| `o` | 3.51 | 3.50 | 0.74 |
 
-The systematic offset is the comparator bench's `trip_uv`, the input at which the decision flips with the noise left out, found in steps of 50 uV. In `signoff run signoff/nssar.toml` on the commit that added the cell it reads as below.
+The systematic offset is the comparator bench's `trip_uv_100mv`, the input at which the decision flips at a g common mode of 0.1 V with the noise left out, found in steps of 50 uV. In `signoff run signoff/nssar.toml` on the commit that resized the comparator it reads as below.
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| trip (uV) | 75 | 25 | 125 | 75 | 125 |
+| trip (uV) | 25 | 25 | 75 | 25 | 75 |
 
 ## nssar_boot
 
@@ -253,4 +253,4 @@ For the reference sizing, `signoff run signoff/nssar.toml` on the commit that re
 | nssar_ns | 86.2 | 46.5 | 4005 |
 | nssar_dac | 87.6 | 65.3 | 5721 |
 | nssar_core | 90.1 | 119.4 | 10755 |
-| nssar_comp | 15.7 | 14.0 | 219 |
+| nssar_comp | 19.0 | 16.0 | 304 |
