@@ -330,7 +330,9 @@ comparator_kickback (100 uV) and comparator_decision (7.08 ns), and the two cros
 comparator_noise_hot_supplies (300 uV). The static case at tt reads 61.23 uV in the
 transient against 58.58 uV from the noise analysis, +4.5 %. The two common modes differ by
 more than their fits' errors at ss_hot, where 0 V reads 241.0 uV and 0.1 V 147.4 uV, and
-the model's 196.7 uV lies between them.
+the model's 196.7 uV lies between them. Outside the rows, ``signoff sim signoff/nssar.toml
+comparator --corner ss_hot --at vdd=`` on the same commit reads 164.4 +- 21.8 uV at 0 V and
+203.3 +- 27.3 uV at 0.1 V at 1.8 V, and 216.2 +- 29.8 and 192.6 +- 25.4 uV at 1.98 V.
 
 The bench reads low by the steps it holds its noise for (R34). On the cell before the
 resize, at ff_hot and 0 V with 540 decisions, it read 276, 282, 304 and 328 uV with steps of
