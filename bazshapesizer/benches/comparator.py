@@ -117,26 +117,12 @@ def header_seed(text):
 
 def open_netlist(text, cell=CELL, internal=INTERNAL):
     """A copy of the cell's subcircuit with some inner nets brought out as ports, named CELL_open."""
-    lines = text.splitlines()
-    start = next((index for index, line in enumerate(lines)
-                  if re.match(rf"\s*\.subckt\s+{cell}\b", line, re.I)), None)
-    if start is None:
-        raise BenchError(f"the netlist holds no subcircuit {cell}")
-    end = next((index for index in range(start + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)),
-               None)
-    if end is None:
-        raise BenchError(f"the subcircuit {cell} has no .ends")
-    header = lines[start]
-    body = lines[start + 1:end]
-    while body and body[0].lstrip().startswith("+"):
-        header += " " + body.pop(0).lstrip()[1:]
-    nets = set()
-    for line in body:
-        if line.strip() and not line.lstrip().startswith(("*", "+")):
-            nets.update(token.lower() for token in line.split()[1:])
-        elif line.lstrip().startswith("+"):
-            nets.update(token.lower() for token in line.lstrip()[1:].split())
-    ports = header.split()[2:]
+    try:
+        ports, body = devicenoise.subcircuit(text, cell)
+    except devicenoise.NoiseError as error:
+        raise BenchError(str(error)) from None
+    nets = {token.lower() for line in body if line.strip() and not line.lstrip().startswith("*")
+            for token in line.split()[1:]}
     for net in internal:
         if net in (port.lower() for port in ports):
             raise BenchError(f"{net} is already a port of {cell}")
