@@ -26,9 +26,9 @@ vsample sample 0 pulse(0 {vdd} {delay} {edge} {edge} {width} {period})
 xboot_p in_p top_p sample vdd vss nssar_boot
 xboot_n in_n top_n sample vdd vss nssar_boot
 
-* The core's bit lines sit at the reference and S1 to S4 are open. With S1 closed, S3's
-* off current at ff_hot drains the held top plate into grounded plate A, which in the
-* converter floats once sampling ends.
+* The core's bit lines sit at the reference and S1 to S4 are open. The converter closes S1
+* while sampling, and S3's off current into the grounded plate A then holds the top plate
+* below the input at ff_hot, which this bench does not see.
 vprobe_p top_p load_p 0
 vprobe_n top_n load_n 0
 xcore load_p load_n vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd g_p g_n 0 0 0 vdd 0 vdd vss nssar_core
@@ -40,7 +40,7 @@ cref_p reference_p 0 1.34p
 cref_n reference_n 0 1.34p
 .model ideal sw(vt={vdd/2} vh=0 ron=1 roff=1e15)
 
-* each top plate starts at the first sample, as a running converter's would
+* each top plate starts at the first cycle's sample, so the warm-up cycles start settled
 * ngspice's parameter parser knows no pi, so the turn is written out
 .param turn=6.283185307179586
 .param first={amplitude*sin(turn*(count-warm)/count)}

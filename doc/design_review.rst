@@ -13,21 +13,22 @@ findings are R14 to R19, with the failing cases as the project's own runs give t
 change that drew nssar_dac and nssar_core moved the reference sizing again, to b = 4 and
 c = 24, through the search of ``size`` with the extracted core in its parasitic model. It
 changes no part of the plan and was not reviewed, and its figures stand in R14, R16 and
-R19. The plan's decision on R14, the new tone of R22, the finding R20 on the drawn core and
-the rows R21 and R23 to R25 on the sampler and the SAR logic come from the plan's review of
-the gain measurement, the sampler and the SAR logic. The measurement over thirteen levels
-and three tones that R14 and R22 ask for moved the reference sizing to b = 12 and c = 56.
-The comparator, nssar_comp, follows the plan too, except that its bench draws the
-noise with ngspice's trrandom sources in place of trnoise, which does not follow a seed on
-this machine. That change was not reviewed. The sampler, nssar_boot, follows the plan, and
-R26 records where its stress rule and droop rule meet, and R27 the droop after extraction. Its bench is a deck with a post
+R19. The plan's decision on R14, the new tone of R22, the finding R20 on the drawn core
+and the rows R21 and R23 to R25 on the sampler and the SAR logic come from the plan's
+review of the gain measurement, the sampler and the SAR logic. The measurement over
+thirteen levels and three tones that R14 and R22 ask for moved the reference sizing to
+b = 12 and c = 56. The comparator, nssar_comp, follows the plan too, except that its bench
+draws the noise with ngspice's trrandom sources in place of trnoise, which does not follow
+a seed on this machine. That change was not reviewed. The sampler, nssar_boot, follows the
+plan, and R26 records where its stress rule and droop rule meet, R27 the droop after
+extraction and R42 the off current of S3 while sampling. Its bench is a deck with a post
 script rather than a command, because a command bench receives one cell's netlist and the
-bench needs the extracted core as its load. That change was not reviewed either. The change of
-the comparator's noise bench, its noise model and its sizing (R33) was reviewed by one
-reviewer who had only the requirements and the changed plan and ran a small comparator of
-its own. Its findings are R34 to R41. Each row gives the failing case, its severity,
-the fix, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and
-the part stands on the list of open items.
+bench needs the extracted core as its load. That change was not reviewed either. The
+change of the comparator's noise bench, its noise model and its sizing (R33) was reviewed
+by one reviewer who had only the requirements and the changed plan and ran a small
+comparator of its own. Its findings are R34 to R41. Each row gives the failing case, its
+severity, the fix, and the test or run that covers it. Where that test belongs to a part
+that is not built yet, the row says so, and the part stands on the list of open items.
 
 .. list-table::
    :header-rows: 1
@@ -372,12 +373,15 @@ the part stands on the list of open items.
    * - R26
      - At 1.98 V and ss_cold the sized sampler's main switch sees 2.019 V between gate and
        source. The band-edge tone at -1 dBFS steps the input by up to 0.27 V between
-       samples, the gate rises to the input plus the boost capacitor's voltage within a few
-       hundred picoseconds, and the top plate still holds the previous sample. The droop
-       rule keeps the capacitor above 90 % of the supply, so the stress rule would need a
-       droop of at least 14 % at that step. The rail-held inner nodes are also pushed about
-       10 mV past the rails by the control edges. The sampler's inverter alone reads
-       1.9924 V drain-source at ss_cold on a 1 ns edge.
+       samples, the gate rises to the input plus the boost capacitor's voltage within a
+       few hundred picoseconds, and the top plate still holds the previous sample. That
+       holds in the sampler bench and in the transient of ``switch``. In the converter the
+       redistribution moves the top plate off the previous sample, and where it leaves it
+       below, the main switch sees more. The droop rule keeps the capacitor above 90 % of
+       the supply, so the stress rule would need a droop of at least 14 % at that step.
+       The rail-held inner nodes are also pushed about 10 mV past the rails by the control
+       edges. The sampler's inverter alone reads 1.9924 V drain-source at ss_cold on a
+       1 ns edge.
      - medium
      - None within the rules. The rows sampler_stress and sampler_junctions run on the
        sampler bench at 1.98 V, and sampler_stress carries its three attempts as out of
@@ -401,12 +405,15 @@ the part stands on the list of open items.
      - Not fixed. More drive, from a larger capacitor or from a charge device that
        conducts less backward, raises the main switch's gate-source in the bench by as
        much. It reads 1.936 V at ss_hot and 1.98 V now, and a capacitor that held 10 %
-       after extraction would add about 0.1 V (R26). The droop
-       costs settling margin and linearity: with the bench's least drive at
-       ss_hot, 1.374 V, at every input level, the device tables leave 192 uV of a
-       full-scale step against the settling rule's 306.5 uV, and sampler_sfdr is met.
-     - The sampler bench prints drive_least_v and droop_pct at every corner
-       (doc/nssar_boot.rst, section Results). No row or test holds the droop.
+       after extraction would add about 0.1 V (R26). The droop costs settling margin and
+       linearity: with the bench's least drive at ss_hot, 1.374 V, at every input level,
+       the device tables leave 192 uV of a full-scale step against the settling rule's
+       306.5 uV. The rule is met on the device tables. After extraction it is missed at
+       ss_hot, and the main switch reads 25 % above the on-resistance that ``switch``
+       predicts at the top of the input range at ss_cold. sampler_sfdr is met in the
+       bench.
+     - The sampler bench prints drive_least_v and droop_pct at every corner (nssar_boot,
+       section Results). No row or test holds the droop or the settling after extraction.
    * - R33
      - With every device's noise along the cycle, the extracted comparator read 328 uV at
        ff_hot and 0 V with noise held for 25 ps. The model of ``size`` counted the input
@@ -414,7 +421,7 @@ the part stands on the list of open items.
      - high
      - The model counts every device. The core is scaled by 2.
      - The comparator bench and its rows at every corner, comparator_noise_hot_supplies
-       (doc/nssar_comp.rst, section Results).
+       (nssar_comp, section Results).
    * - R34
      - A noise source held for a step passes little above half its inverse, while the reset
        and the regenerating latch settle within tens of picoseconds. On the cell before the
@@ -478,8 +485,8 @@ the part stands on the list of open items.
      - Two common modes of every device's noise at the five corners and two crossings do
        not fit the comparator's CI allowance of 8 CPU-minutes.
      - medium
-     - Not fixed. The bench keeps 144 decisions a common mode and no more (signoff/budget.rst).
-     - signoff/budget.rst
+     - Not fixed. The bench keeps 144 decisions a common mode and no more (CI budget).
+     - CI budget
    * - R41
      - A larger core raises the kickback, and an aim of 0.8 of the noise row covers a
        model error of 20 % where the agreement row allows 30 %.
@@ -487,3 +494,9 @@ the part stands on the list of open items.
      - The aim follows from the model's measured error (R34). The kickback row runs at every
        corner on the resized cell.
      - comparator_kickback, ``test_search_takes_the_first_scale_that_meets_both_aims``
+   * - R42
+     - At ff_hot, with S1 closed while sampling as in the converter, S3's pfet_01v8_lvt
+       leaks the top plate into plate A, and the sampler reads 63.5 dB of SFDR.
+     - medium
+     - Not fixed.
+     - None. The sampler bench opens S1.

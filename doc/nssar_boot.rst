@@ -22,7 +22,10 @@ capacitor is a cap_mim_m3_1 with its top plate on ``boost`` and its bottom plate
      - function
    * - in
      - input
-     - the input of this side
+     - the input of this side, from a stiff source. The bench's figures are for an ideal
+       source. A resistive source needs a capacitor of tens of pF from the pin to ground,
+       and 100 ohm without one fails the stretch row sampler_sfdr at ss_cold (section Input
+       drive).
    * - top
      - output
      - the DAC top plate of this side
@@ -103,8 +106,9 @@ Sizing
 
 ``bazshapesizer switch DIR --fin F --fs F`` sizes the sampler of DIR/sizing.json, and
 ``size`` runs the same sizing before it writes the record. Both read the device tables of
-bazshapesizer/tables (design/sizing.rst, section Device tables) and the boost capacitor's
-value from ngspice in the model library's tt, ll and hh sections, the least of the three.
+bazshapesizer/tables (Sizing record of the reference converter, section Device tables) and
+the boost capacitor's value from ngspice in the model library's tt, ll and hh sections,
+the least of the three.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +118,9 @@ value from ngspice in the model library's tt, ll and hh sections, the least of t
    * - main switch
      - the narrowest width whose slowest time constant, over ss_cold and ss_hot at the least
        supply and over the input range, settles a full-scale differential step within the
-       sampling time to a quarter of the loop's in-band noise (the record's loop section)
+       sampling time to a quarter of the loop's in-band noise (the record's loop section).
+       The rule is met on the device tables. After extraction it is missed at ss_hot, and
+       at ff_hot with S1 closed while sampling, as in the converter (section Results)
    * - boost capacitor
      - the smallest square side whose capacitance is at least nine times what it charges,
        at the corner that charges most: the main, input and track gates, charge's gate,
@@ -143,21 +149,21 @@ section has changed.
 Sampler bench
 -------------
 
-The bench, benches/sampler.spice with bazshapesizer/benches/sampler.py as its post
-script, is a deck on two extracted nssar_boot cells, one a side, each driving its top plate
-of the extracted nssar_core through a 0 V source that measures its current. The core's bit
-lines sit at the supply, S1 and S2 are closed and S3 and S4 open. A sign-off command bench
-receives the netlist of one cell only, so the bench is a deck, which the sign-off gives
-every cell that it instances.
+The bench, benches/sampler.spice with bazshapesizer/benches/sampler.py as its post script,
+is a deck on two extracted nssar_boot cells, one a side, each driving its top plate of the
+extracted nssar_core through a 0 V source that measures its current. The core's bit lines
+sit at the supply and S1 to S4 are open, so each top plate holds its sample until the next
+one starts. A sign-off command bench receives the netlist of one cell only, so the bench
+is a deck, which the sign-off gives every cell that it instances.
 
-Each tone's record holds 24 samples. In cycle n of a record the input is the tone at its own
-frequency, at a phase that advances by one 24th of a turn from cycle to cycle, and the
-phase changes over 20 ns at the start of each cycle while the switch is open. The held
-samples therefore form a coherent record of one period, while the input moves as fast as
-the tone itself around each sampling instant. The three tones are the loop's, 20.02,
-60.06 and 191.89 kHz, at -1 dBFS. The bench reads the differential top plate 5 ns after
-the sample control falls, and an ideal switch into 1.34 pF beside the cells gives the
-numerical floor of the same record.
+Each tone's record holds 24 samples. In cycle n of a record the input is the tone at its
+own frequency, at a phase that advances by one 24th of a turn from cycle to cycle, and the
+phase changes over the first 20 ns of each cycle, with the sample control rising 10 ns
+into it. The held samples therefore form a coherent record of one period, while the input
+moves as fast as the tone itself around each sampling instant. The three tones are the
+loop's, 20.02, 60.06 and 191.89 kHz, at -1 dBFS. The bench reads the differential top
+plate 5 ns after the sample control falls, and an ideal switch into 1.34 pF beside the
+cells gives the numerical floor of the same record.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +202,9 @@ The figures below come from ``signoff sim signoff/nssar.toml sampler`` on the ex
 cells, on the commit that added the gate drive to the bench. The ff corners run at 1.98 V,
 tt at 1.8 V and ss at 1.62 V, and each corner runs once more at 1.98 V. The stress_v and
 forward_v columns come from the runs at 1.98 V, the others from the runs at each corner's
-own supply.
+own supply. Each copy of the deck below is that command's deck at the corner, on the commit
+that added the section Input drive, with only what it names changed and with the same
+post script.
 
 .. list-table::
    :header-rows: 1
@@ -258,9 +266,26 @@ own supply.
 
 HD2 lies below -115 dBc at every tone and corner. At tt every harmonic lies below the
 bench's numerical floor, so the tt figures bound the distortion and do not measure it.
-The stretch row sampler_sfdr is met, at 77.1 dB at ss_cold against 66 dB, and
+In the bench the stretch row sampler_sfdr is met, at 77.1 dB at ss_cold against 66 dB, and
 sampler_junctions is met, at 0.2462 V at ff_hot against 0.3 V. sampler_stress is not met
 (section Stress).
+
+The bench opens S1 and does not see S3's off current. In a copy of its deck with S1 and S2
+closed while ``sample`` is high, as in the converter, ff_hot reads 63.5 dB, below the
+stretch row (failing), and the other corners move by 3.3 dB or less. S3's pfet_01v8_lvt,
+whose gate sits at the supply, conducts from the top plate into plate A, which S1 holds at
+ground while sampling, and its current grows steeply with the input. In a DC sweep of S3's
+devices at their drawn sizes at ff, 1.98 V and 125 C, the two pfet_01v8_lvt of one side
+carry 1.5 uA with the top plate at 1.9 V, against 32 nA in its two nfet_01v8_lvt. The held
+sample falls by 1.7 mV to 4.3 mV at inputs above 1.8 V and by 0.3 mV or less below 1.6 V,
+so the offset bends the transfer. The design review records this as R42.
+
+The settling rule is met on the device tables and missed after extraction at ss_hot. In a
+copy of the deck at ss_hot whose inputs step from -0.95 to +0.95 of full scale while the
+switch is open, the differential top plate stands 0.59 mV from the input when ``sample``
+falls, where the rule allows 306.5 uV of a full-scale step. Over the last 20 ns of
+sampling the error falls with a time constant of about 7.6 ns. With S1 and S2 closed while
+sampling it stands 0.66 mV off. The same step leaves 7.9 uV at ss_cold.
 
 The record's prediction at tt is -114.0, -104.5 and -94.4 dBc for the three tones, and the
 bench's harmonics lie below it. At ss_cold the band edge reads -77.1 dBc against a
@@ -272,13 +297,51 @@ device table gives 1917 ohm for 0.6 um near that input at the predicted drive of
 In a rerun of the same deck at tt that kept its waveforms, the drive in that cycle reads
 1.552 V, for which the table gives 2078 ohm, 2.3 % below the bench.
 
-The gate drive droops by 14.7 % to 20.0 % after extraction over the ten runs, where the sizing's estimate is
-9.27 % and its rule 10 %. Charge sharing alone, from the extracted capacitances of
-layout/README.md, the device tables' gate and junction capacitances and the 167.4 fF of CB
-at tt, gives 1.580 V at an input of 1.70 V at tt, where the bench reads 1.500 V. The rest is
-lost through CHARGE in the first half nanosecond of sampling: assist raises the bottom
-plate with ``sample`` while the gate is still low, so boost rises above the supply while
-CHARGE still conducts. The design review records this as R27.
+At the top of the input range the extracted main switch misses the prediction of
+``switch`` by more than the 20 % of the row switch_ron_agreement, which waits for the
+switches bench. In the same step taken from -1 to +1 of full scale at ss_cold, the p side
+settles to 1.62 V through 3231 ohm at a drive of 1.370 V, 30 ns after the switch closes.
+``switch`` predicts 2584 ohm there at its drive of 1.473 V, so the switch reads 25.0 %
+above the prediction (failing), because the prediction takes the sizing's droop and not
+the extracted one. At the bottom of the range the n side reads 1862 ohm against a
+predicted 1874 ohm.
+
+The gate drive droops by 14.7 % to 20.0 % after extraction over the ten runs, where the
+sizing's estimate is 9.27 % and its rule 10 %. Charge sharing alone, from the extracted
+capacitances listed in Layouts, the device tables' gate and junction capacitances and the
+167.4 fF of CB at tt, gives 1.580 V at an input of 1.70 V at tt, where the bench reads
+1.500 V. The rest is lost through CHARGE in the first half nanosecond of sampling: assist
+raises the bottom plate with ``sample`` while the gate is still low, so boost rises above
+the supply while CHARGE still conducts. The design review records this as R27.
+
+Input drive
+-----------
+
+The input device ties the boost capacitor's bottom plate to the input while sampling, and
+as the switch opens ground pulls that plate to ground against the input. The source
+therefore carries a pulse at each edge of ``sample``, and its charge depends on the level.
+Through 100 ohm at ss_cold the pulse at the opening peaks at 0.23 mA and carries 233 fC at
+an input of 1.00 V and 521 fC at 1.32 V, and the pin dips by up to 23 mV while the switch
+opens. The bench drives the inputs from ideal sources. Copies of its deck with the source
+below at each input read these SFDRs at ss_cold, where 66 dB meets the stretch row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source at each input
+     - sfdr_db at ss_cold (dB)
+   * - ideal
+     - 77.1
+   * - 100 ohm
+     - 60.3
+   * - 100 ohm, 10 pF from the pin to ground
+     - 67.1
+   * - 100 ohm, 20 pF
+     - 70.8
+   * - 100 ohm, 50 pF
+     - 75.2
+
+With 100 ohm and no capacitor the other corners read 79.5 dB or more.
 
 Stress
 ------
@@ -300,3 +363,12 @@ at most 1.94 V between gate and source at 1.98 V, at ss_hot. There the largest s
 1.9998 V at ss_cold, between gate and source of ground and between drain and source of
 inverter_n. As ``sample`` rises, its edge couples through inverter_p and inverter_n
 into ``sample_b`` and lifts it 20 mV above the supply before it falls.
+
+These figures hold with the top plate starting each sample at the previous sample, as in
+the bench and in the transient of ``switch``. In the converter the redistribution moves
+the top plate off the previous sample, and where it leaves it below, the main switch sees
+more. In a copy of the deck at 1.98 V with S1 and S2 closed while sampling, S3 and S4
+closed from 80 ns to 200 ns of each cycle and the bit lines held at the supply, the top
+plate falls by up to 147 mV and rises by up to 93 mV between samples, and the main switch
+reads 1.975 V between gate and source at ss_cold, where the bench reads 1.914 V. No run
+has yet switched the bit lines as a conversion does, because the SAR logic is not built.

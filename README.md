@@ -47,8 +47,9 @@ signoff/nssar.limits.toml, a locked copy that is never edited here.
 | nssar_boot | the bootstrapped input sampler of one side, with a main switch of 0.6 um and a boost capacitor of 9 um by 9 um | drawn; the sampler bench runs on two of it with the extracted core as their load |
 
 The sizing record design/sizing.json holds every value that the generators read. Its
-sources are given in design/sizing.rst. Its unit, b, c and parasitic estimates are those
-that `bazshapesizer size specs/audio_band_4ms.yaml` chooses, and a test holds them equal.
+sources are given in the Sizing record of the reference converter. Its unit, b, c and
+parasitic estimates are those that `bazshapesizer size specs/audio_band_4ms.yaml` chooses,
+and a test holds them equal.
 
 The sign-off's drc check judges every drawn cell. Its Magic run crashed on an earlier
 layout with b = 8 and c = 48 in 7 of 14 runs. On the present layout 20 of 20 runs of
@@ -150,8 +151,8 @@ fits the probability of a decision against six inputs about it with a normal dis
 function, at g common modes of 0 V and 0.1 V, and takes the larger noise. A static case at
 tt checks the sizing of the noise sources against ngspice's noise analysis of the whole
 cell. The bench also measures the step that a decision leaves on g when S4 opens, the
-decision time on 1 mV and the energy of a decision. doc/nssar_comp.rst describes the cell,
-the bench and the noise model of `size`.
+decision time on 1 mV and the energy of a decision. The document nssar_comp describes the
+cell, the bench and the noise model of `size`.
 
 | figure | row |
 |---|---|
@@ -164,8 +165,8 @@ In `signoff run signoff/nssar.toml` on the commit that resized the comparator to
 scale of 2, the noise reads 101.3 to 241.0 uV over the five corners and 185.9 and 182.6 uV
 at the two crossings, at most 22.5 % from the prediction, the step on g at most 6.5 uV and
 the decision at ss_cold 6.18 ns. The bench holds its noise for 0.2 ns, which reads about
-10 % low (doc/nssar_comp.rst, section Results). The bench `guard_ring` runs the project's own
-check of the comparator's guard rings (layout/README.md), which the row guard_ring holds at
+10 % low (nssar_comp, section Results). The bench `guard_ring` runs the project's own
+check of the comparator's guard rings (Layouts), which the row guard_ring holds at
 no break.
 
 ## Sampler bench
@@ -173,14 +174,21 @@ no break.
 The bench runs two extracted nssar_boot cells into the top plates of the extracted
 nssar_core at each corner, and once more at each corner at the 1.98 V supply. Each of the
 three tones of the loop gives a coherent record of 24 held samples, and an ideal switch
-beside the cells gives the bench's numerical floor. doc/nssar_boot.rst describes the cell,
-its sizing and the bench.
+beside the cells gives the bench's numerical floor. The document nssar_boot describes the
+cell, its sizing and the bench.
 
 | figure | row |
 |---|---|
 | sfdr_db | sampler_sfdr, a stretch row |
 | stress_v | sampler_stress, the project's own, at 1.98 V, out of reach (design review, R26) |
 | forward_v | sampler_junctions, the project's own, at 1.98 V |
+
+The bench drives each input from an ideal source, and its figures hold for a stiff source.
+A resistive source needs a capacitor of tens of pF from each pin to ground, and 100 ohm
+without one fails the stretch row sampler_sfdr at ss_cold (nssar_boot, section Input
+drive). The bench also leaves S1 open,
+where the converter closes it while sampling, so it does not see the off current of S3
+that fails the stretch row at ff_hot once S1 is closed (nssar_boot, section Results).
 
 ## Command line
 
@@ -194,10 +202,10 @@ its sizing and the bench.
 ### size
 
 `size` reads a converter specification, checks it, and chooses the unit capacitor, b and c
-with the behavioural loop of the converter. It then sizes the comparator with a noise model
-of its own, as doc/nssar_comp.rst describes, and the sampler with the sizing code of
-`switch`, as doc/nssar_boot.rst describes. It writes nothing until all three have ended.
-The switches S1 to S4 are not sized by `size` yet.
+with the behavioural loop of the converter. It then sizes the comparator with a noise
+model of its own, as the document nssar_comp describes, and the sampler with the sizing
+code of `switch`, as the document nssar_boot describes. It writes nothing until all three
+have ended. The switches S1 to S4 are not sized by `size` yet.
 
     bazshapesizer size specs/audio_band_4ms.yaml --out build/nssar
 
@@ -340,10 +348,11 @@ transient at the highest supply at ff and ss and both temperatures.
     bazshapesizer switch build/nssar --fin 191.47k --fs 4M
 
 It writes the record's sampler section only when every rule is met and the section has
-changed. On the reference sizing the stress rule is not met (doc/nssar_boot.rst, section
+changed. On the reference sizing the stress rule is not met (nssar_boot, section
 Stress), so `switch` prints its table and exits with status 1. Refused inputs exit with
 status 2 and write nothing. The device figures come from bazshapesizer/tables, which
-`make device-tables` writes (design/sizing.rst, section Device tables).
+`make device-tables` writes (Sizing record of the reference converter, section Device
+tables).
 
 ### ntf
 
