@@ -112,12 +112,17 @@ def ascii_raw(path):
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
-def densities(raw, names):
-    """Each copy's one-sided drain current density in A^2/Hz, the mean power over the band."""
+def spectra(raw, names):
+    """Each copy's one-sided drain current density in A^2/Hz at each frequency of the analysis."""
     missing = [name for name in names if name not in raw]
     if missing:
         raise NoiseError(f"the noise analysis gives no contribution of {missing[0]}")
-    power = numpy.array([numpy.mean(raw[name] ** 2) for name in names])
+    return numpy.array([raw[name] ** 2 for name in names])
+
+
+def densities(raw, names):
+    """Each copy's one-sided drain current density in A^2/Hz, the mean power over the band."""
+    power = spectra(raw, names).mean(axis=1)
     if not numpy.all(power > 0):
         raise NoiseError(f"a device copy has no noise: {names[int(numpy.argmin(power))]}")
     return power

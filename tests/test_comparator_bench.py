@@ -127,6 +127,16 @@ def test_decisions_follow_the_outputs():
     assert list(decisions) == outcomes and undecided == 0
 
 
+@pytest.mark.parametrize("undecided, count, fails", [(1, 144, False), (2, 144, True), (0, 144, False),
+                                                     (1, 100, False), (2, 100, True)])
+def test_undecided_decisions_fail_past_one_percent(undecided, count, fails):
+    if fails:
+        with pytest.raises(BenchError, match=f"{undecided} of {count} decisions at 0.1 V"):
+            bench.check_undecided(undecided, count, 0.1, 9.0)
+    else:
+        bench.check_undecided(undecided, count, 0.1, 9.0)
+
+
 def test_late_decision_is_undecided():
     time, out_p, out_n, ready = waveforms([1, 0, 1], late=(1,))
     decisions, undecided = bench.read_decisions(time, out_p, out_n, ready, 3, 14.0, 12.0, 2.0, 1.8)

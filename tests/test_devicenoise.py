@@ -117,6 +117,16 @@ def test_ascii_raw_refuses_a_missing_file(tmp_path):
         devicenoise.ascii_raw(tmp_path / "none.raw")
 
 
+def test_spectra_keep_each_frequency_and_refuse_a_missing_copy(tmp_path):
+    (tmp_path / "noise.raw").write_text(RAW)
+    raw = devicenoise.ascii_raw(tmp_path / "noise.raw")
+    power = devicenoise.spectra(raw, ["onoise.m.xc1.msky130_fd_pr__nfet_01v8",
+                                      "onoise.m.xc0.msky130_fd_pr__nfet_01v8"])
+    assert power.ravel().tolist() == pytest.approx([1e-24, 9e-24, 4e-24, 4e-24])
+    with pytest.raises(NoiseError, match="no contribution of onoise.m.xc2"):
+        devicenoise.spectra(raw, ["onoise.m.xc0.msky130_fd_pr__nfet_01v8", "onoise.m.xc2.msky130_fd_pr__nfet_01v8"])
+
+
 def test_densities_refuse_a_missing_or_silent_copy(tmp_path):
     (tmp_path / "noise.raw").write_text(RAW.replace("\t1e-12\n", "\t0\n").replace("\t3e-12\n", "\t0\n"))
     raw = devicenoise.ascii_raw(tmp_path / "noise.raw")

@@ -326,16 +326,12 @@ def run_noise(header, netlist, opened, vdd, folder, ports, devices):
 
 
 def run_densities(header, biases, folder, name, points=2, band=devicenoise.BAND_HZ):
-    """Each bias's one-sided drain current density, in A^2/Hz over the frequencies of the analysis."""
+    """The noise analysis of one copy of a device at each bias, and the name of each copy's contribution."""
     deck, names = devicenoise.density_deck([f'.include "{header}"'], biases, f"{name}.raw", band, points)
     path = folder / f"{name}.spice"
     path.write_text(deck)
     simulate(path)
-    raw = devicenoise.ascii_raw(folder / f"{name}.raw")
-    missing = [entry for entry in names if entry not in raw]
-    if missing:
-        raise BenchError(f"the density analysis gives no contribution of {missing[0]}")
-    return raw["frequency"], numpy.array([raw[entry] ** 2 for entry in names])
+    return devicenoise.ascii_raw(folder / f"{name}.raw"), names
 
 
 def noise_lines(devices, current, order=None):
@@ -373,9 +369,8 @@ def run_static(header, ports, body, devices, noise, vdd, folder):
     """The static case: every device's held source, sized from its density at the static bias, against the
     variance that the cell's noise analysis gives through each device's own gain."""
     biases, table = devicenoise.bias_table(devices, [0], lambda net, _: noise["bias"][net])
-    frequency, density = run_densities(header, biases, folder, "comparator_static_density", 20,
-                                       (FIRST_HZ, LAST_HZ))
-    density = density[table[0]]
+    raw, names = run_densities(header, biases, folder, "comparator_static_density", 20, (FIRST_HZ, LAST_HZ))
+    frequency, density = raw["frequency"], devicenoise.spectra(raw, names)[table[0]]
     step = NOISE_STEP_NS * 1e-9
     band = (frequency >= devicenoise.BAND_HZ[0]) & (frequency <= devicenoise.BAND_HZ[1])
     white = [float(numpy.mean(row[band])) for row in density]
@@ -488,8 +483,7 @@ def envelopes(header, devices, waves, folder, tag, evaluate):
         biases, table = devicenoise.bias_table(devices, times, voltage(index))
         remap = numpy.array([keys.setdefault(key, len(keys)) for key in biases])
         tables.append(remap[table])
-    _, density = run_densities(header, list(keys), folder, f"comparator_density_{tag}")
-    power = density.mean(axis=1)
+    power = devicenoise.densities(*run_densities(header, list(keys), folder, f"comparator_density_{tag}"))
     mean = (power[tables[0]] + power[tables[1]]) / 2
     step = NOISE_STEP_NS * 1e-9
     return times, numpy.vectorize(source_amplitude)(mean.T, step)
@@ -555,6 +549,11 @@ def evaluate_time(decision_ns):
     return min(EVALUATE_NS, max(EVALUATE_LEAST_NS, math.ceil(2.0 * EVALUATE_SCALE * decision_ns) / 2.0))
 
 
+def check_undecided(undecided, count, common, evaluate):
+    if undecided > UNDECIDED_MOST * count:
+        raise BenchError(f"{undecided} of {count} decisions at {common:g} V were not made within {evaluate:g} ns")
+
+
 def read_noise(header, netlist, ports, body, devices, vdd, folder, common, load, expected):
     """The input-referred noise at one g common mode, from the probit fit of the noisy decisions."""
     tag = f"{round(common * 1e3):d}mv"
@@ -572,9 +571,7 @@ def read_noise(header, netlist, ports, body, devices, vdd, folder, common, load,
     levels = [trip + level for level in input_levels(expected)]
     levels, decisions, undecided = run_decisions(header, noisy.name, f"{CELL}_noisy", vdd, folder, levels, common,
                                                  load, evaluate, f"decisions_{tag}")
-    if undecided > UNDECIDED_MOST * len(levels):
-        raise BenchError(f"{undecided} of {len(levels)} decisions at {common:g} V were not made within "
-                         f"{evaluate:g} ns")
+    check_undecided(undecided, len(levels), common, evaluate)
     fitted = probit.fit(*probit.tally(levels, decisions))
     return {"tag": tag, "common": common, "trip": trip, "evaluate": evaluate, "undecided": undecided,
             "cycle_decision_ns": waves[-1], **fitted}
